@@ -1,0 +1,11 @@
+# ------------------------------------------------------------------------------
+# __init__.py    the library's cells in build order
+# ------------------------------------------------------------------------------
+
+from adroit.cells import ad_fill_1, ad_inv_1, ad_tap
+
+CELLS = {
+    "ad_inv_1":  ad_inv_1,
+    "ad_tap":    ad_tap,
+    "ad_fill_1": ad_fill_1,
+}

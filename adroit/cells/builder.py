@@ -1,0 +1,85 @@
+# ------------------------------------------------------------------------------
+# builder.py    assembles a row cell from primitives and wires
+# ------------------------------------------------------------------------------
+
+import klayout.db as db
+
+from adroit.pcells.primitives import box, place, stack_shapes, template
+from adroit.pcells.values import length
+
+
+class CellBuilder:
+    """One row cell: primitives placed in nanometres, wires, pins and labels."""
+
+    def __init__(self, layout, name, sites):
+        self.layout = layout
+        self.template = template()
+        self.cell = layout.create_cell(name)
+        self.sites = sites
+        self.width = sites * self.template.site_width
+
+    # --------------------------------------------------------------------------
+    # Primitives
+    # --------------------------------------------------------------------------
+
+    def rails(self, implant="core"):
+        place(self.layout, self.cell, "rail_segment", {"sites": str(self.sites), "implant": implant})
+        self.pin("VSS", [(0, -self.template.rail_width // 2, self.width, self.template.rail_width // 2)])
+        self.pin("VDD", [(0, self.template.height - self.template.rail_width // 2,
+                          self.width, self.template.height + self.template.rail_width // 2)])
+
+    def stack(self, x, y, w, l="0.13u", ng=1, contacts="**", anchor="centre"):
+        """Place a mos_stack with its Activ's lower left corner at x, y.
+
+        Returns the gates' centres and, for each contacted diffusion, its
+        Metal1 column as (x, bottom, top), all in the cell's coordinates."""
+        parameters = {"w": w, "l": l, "ng": str(ng), "contacts": contacts, "anchor": anchor}
+        place(self.layout, self.cell, "mos_stack", parameters, x, y)
+        grid = self.template.rules.grid_nm
+        gate_length = length("l", l, grid)
+        _, plan = stack_shapes(self.template, length("w", w, grid), gate_length, ng, contacts, anchor)
+        gates = [x + left + gate_length // 2 for left in plan["gates"]]
+        columns = [(x + centre, y + bottom, y + top) for centre, bottom, top in plan["metal"]]
+        return gates, columns
+
+    def tap(self):
+        place(self.layout, self.cell, "tap", {"sites": str(self.sites)})
+
+    def column(self, layer, n, x, y):
+        place(self.layout, self.cell, "contact_column", {"layer": layer, "n": str(n)}, x, y)
+
+    # --------------------------------------------------------------------------
+    # Wires, pins and labels
+    # --------------------------------------------------------------------------
+
+    def shape(self, name, x1, y1, x2, y2):
+        layer, datatype = self.template.layers(name)
+        self.cell.shapes(self.layout.layer(layer, datatype)).insert(box(x1, y1, x2, y2))
+
+    def metal(self, x1, y1, x2, y2):
+        self.shape("Metal1", x1, y1, x2, y2)
+
+    def poly(self, x1, y1, x2, y2):
+        self.shape("GatPoly", x1, y1, x2, y2)
+
+    def pin(self, name, boxes):
+        """Metal1 boxes of a port, with the kit's pin purpose and a label on the first."""
+        for x1, y1, x2, y2 in boxes:
+            self.shape("Metal1", x1, y1, x2, y2)
+            self.shape("Metal1.pin", x1, y1, x2, y2)
+        x1, y1, x2, y2 = boxes[0]
+        layer, datatype = self.template.layers("Metal1.text")
+        text = db.Text(name, db.Trans((x1 + x2) // 2, (y1 + y2) // 2))
+        self.cell.shapes(self.layout.layer(layer, datatype)).insert(text)
+
+    def finish(self):
+        """Flatten the primitives and merge each layer, so a GDS holds one cell of plain polygons."""
+        self.cell.flatten(True)
+        text = self.layout.layer(*self.template.layers("Metal1.text"))
+        for index in self.layout.layer_indexes():
+            if index == text:
+                continue
+            merged = db.Region(self.cell.shapes(index)).merged()
+            self.cell.shapes(index).clear()
+            self.cell.shapes(index).insert(merged)
+        return self.cell
