@@ -1,0 +1,166 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    the project's table of design review findings
+.. ----------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+This is the project's own table of the faults found in the plan before design work began. It
+follows findings R1 to R9 of Design review of the adroit-clock architecture and the three cases
+S1 to S3 of a second review of the plan. Each row gives the failing case, its severity, the fix,
+and the test or run that covers it, with whether that test or run exists now.
+
+1. Findings R1 to R9
+====================
+
+The table below gives one row per finding of the design review. Severity is the review's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - Read as CLK AND X, the internal clock of ad_dfflb_1 leaves the flip-flop transparent while
+       CLK is high, so one edge loads the serial input into all eight stages of the serial register.
+     - high
+     - The gate is CLK_N AND X, so the master opens only while CLK is low and D differs from Q, and
+       Q moves only at the rising edge.
+     - signoff logic on ad_dfflb_1 at tt and ss, the q_glitch bench, and the 8-bit serial register
+       moving one stage per edge
+     - not built yet
+   * - R2
+     - The planned steps need more CPU time than 2 cores give within 60 minutes, and the benches
+       had no budget.
+     - high
+     - The budget is kept in CPU minutes per step, under 100 in all, with 2 by 2 constraint tables
+       and one short energy run per cell and activity.
+     - CPU and wall time of each step, printed by CI, and the budget table filled from those figures
+     - exists for the step-1 steps, the rest not built yet
+   * - R3
+     - The kit's flow platform keeps its own tracks, followpin width and core margin, so no track of
+       the row template lies on the router's grid.
+     - high
+     - The platform's track and power grid files are generated from the row template.
+     - a unit test that the generated files equal the template, and the routed check on the first
+       block, an inverter chain using tracks 1 and 7
+     - not built yet
+   * - R4
+     - A Metal2 power strap on a site edge blocks two Metal2 columns, so an ad_inv_1 placed under it
+       loses its only access to A.
+     - medium
+     - Power straps are on Metal4 and Metal5, and Metal2 is left to pins.
+     - the routed check on the first block and on the demonstrator
+     - not built yet
+   * - R5
+     - A wide rail leaves a Via1 pin on track 1 short of Metal1 spacing, and an NWell edge above
+       mid-height leaves no room for a one-finger PMOS of about 1.3 um.
+     - medium
+     - The template derives the rail and the NWell and pSD edge from the kit's rule values, giving a
+       0.27 um rail, a 0.9 um NMOS band and a 1.30 um PMOS band (Row template).
+     - tests/test_template.py, which recomputes every clearance from the kit's rule values with a
+       case just past each limit, and signoff drc and abutment on ad_inv_1, ad_tap and ad_fill_1
+     - exists
+   * - R6
+     - The setup search on ad_icg_1 passes a point where the latch is metastable and GCLK carries a
+       runt, which signoff's re-simulation then fails.
+     - medium
+     - Every constraint search also requires that an output which must not move stays within half
+       swing.
+     - a unit test of the pass criterion on a recorded runt waveform in tests/cases, and signoff arcs
+       on ad_icg_1
+     - not built yet
+   * - R7
+     - A flip-flop that powers up with Q unlike the pattern's first D adds one capture to the energy
+       window, and the logic check tries only one power-up state.
+     - medium
+     - Two idle cycles come before the energy window, and a power-up bench starts each flip-flop
+       from every pair of master and slave states.
+     - the power-up bench on ad_dff_1, ad_dfflb_1 and ad_dffag_1
+     - not built yet
+   * - R8
+     - A data-driven gate built from muxes, LECTOR ANDs and inverters is far larger than the
+       self-gated flop's XOR, which tilts the crossover towards the self-gated flop.
+     - medium
+     - ad_xor2_1 and ad_or2_1 are drawn as cells, and the data-driven group is extracted like the
+       flip-flops.
+     - the crossover study, which lists each group's cells
+     - not built yet
+   * - R9
+     - A second simulation of the energy at 10 MHz runs close to signoff's 30-minute bench limit.
+     - medium
+     - Leakage comes from a DC run per state, and the conversion to a lower clock rate is checked
+       once at 25 MHz.
+     - a test that the converted figure is within 5% of that simulation
+     - not built yet
+
+2. Cases S1 to S3 of the second review
+======================================
+
+The second review read the plan and the specification and simulated nothing. All three of its
+cases hold for the plan as written. None of the parts they concern is built yet, so the rule of
+each case goes into the description of that part's row on the pending list. The table below gives
+the cases in the form of section 1, with the pending row under Status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 16 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Rule
+     - Covered by
+     - Status
+   * - S1
+     - The planned q_glitch bench uses only D pulses narrower than the XOR and AND delay, which end before
+       the master opens and so cannot show the master handing a stale value to the slave while
+       CLK is low.
+     - high, as Q then moves during the low phase and no run at the rising edge sees it
+     - The D pulse width is swept from below to well above the XOR and AND delay, in both
+       polarities, at the fastest and slowest D slews. The bench's figure needs a gating bound,
+       and the locked limits file holds none yet.
+     - the q_glitch bench on ad_dfflb_1
+     - not built yet, row library:bench:q_glitch
+   * - S2
+     - Liberty gives no minimum clock pulse width, so timing analysis passes a CLK low pulse too
+       short for the master of ad_dfflb_1 to open and write, and Q misses the new D. The other
+       sequential cells have the same gap on their clock or GATE pin.
+     - high, as static timing then passes a clock that loses data
+     - Minimum high and low widths are characterised for every sequential cell at each corner, with
+       D changed in the opposite phase, and written to Liberty as min_pulse_width.
+     - signoff arcs, which simulates each pulse width in Liberty at one grid point and 30% short
+       of it
+     - not built yet, row library:characterise:min_pulse_width
+   * - S3
+     - Liberty gives ad_dfflb_1 one CLK power from a single side state, although an edge with D
+       unlike Q also switches the internal clock and the master, so a power tool bills idle and
+       active cycles alike.
+     - medium, as function and timing stay right and only the user's power estimate is wrong
+     - CLK internal power carries ``when`` conditions on D and Q, and D internal power conditions on
+       CLK and Q. Liberty power is compared with the energy bench at 0%, 10% and 100% activity.
+     - a project test of that comparison
+     - not built yet, row library:characterise:dfflb_power_states
+
+3. Status words
+===============
+
+The Status columns use the words below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Word
+     - Meaning
+   * - exists
+     - The test or run is in the repository and runs on the parts built so far.
+   * - not built yet
+     - The test or run, or the part it covers, is not in the repository yet. It arrives with the
+       issue that builds that part.
