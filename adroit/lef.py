@@ -116,6 +116,18 @@ class Abstract:
                     raise LefError(f"{cell}: pins {other} and {name} share Metal1")
         self.obstruction = metal - owned
 
+        # gate and diffusion area reached through each pin's contacts
+        activ = db.Region(top.begin_shapes_rec(layer("Activ"))).merged()
+        poly = db.Region(top.begin_shapes_rec(layer("GatPoly"))).merged()
+        contacts = db.Region(top.begin_shapes_rec(layer("Cont")))
+        diffusion = activ - poly
+        self.gate_area = {}
+        self.diffusion_area = {}
+        for name, port in self.ports.items():
+            reached = contacts.interacting(port)
+            self.gate_area[name] = (poly.interacting(reached) & activ).area()
+            self.diffusion_area[name] = diffusion.interacting(reached).area()
+
 
 # ------------------------------------------------------------------------------
 # Writing
@@ -123,6 +135,10 @@ class Abstract:
 
 def microns(value):
     return f"{value / 1000:.3f}".rstrip("0").rstrip(".") if value % 1000 else str(value // 1000)
+
+
+def area(square_nanometres):
+    return f"{square_nanometres / 1e6:.4f}".rstrip("0").rstrip(".")
 
 
 def rectangles(region):
@@ -185,6 +201,12 @@ def write_cell(path, abstract, ports, directions, cell_class, source):
         ]
         if port in SUPPLIES:
             lines.append('    SHAPE ABUTMENT ;')
+        else:
+            if abstract.diffusion_area[port]:
+                lines.append(f'    ANTENNADIFFAREA {area(abstract.diffusion_area[port])} LAYER Metal1 ;')
+            if abstract.gate_area[port]:
+                lines += ['    ANTENNAMODEL OXIDE1 ;',
+                          f'    ANTENNAGATEAREA {area(abstract.gate_area[port])} LAYER Metal1 ;']
         lines += ['    PORT', '      LAYER Metal1 ;']
         lines += ['        ' + line for line in rectangles(abstract.ports[port])]
         lines += ['    END', f'  END {port}']

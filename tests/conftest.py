@@ -1,0 +1,55 @@
+# ------------------------------------------------------------------------------
+# conftest.py    shared fixtures of the adroit tests
+# ------------------------------------------------------------------------------
+
+import json
+import os
+from pathlib import Path
+
+import pytest
+
+from adroit.tech.rules import DECK, KIT, Rules
+from adroit.tech.template import Template
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="session")
+def cases():
+    """Folder of the small input files of the tests."""
+    return CASES
+
+
+@pytest.fixture(scope="session")
+def template():
+    """The row template of the installed kit, derived and checked once."""
+    return Template.load()
+
+
+@pytest.fixture(scope="session")
+def deck():
+    """The kit's raw rule values in nanometres, read here without adroit's code."""
+    path = Path(os.environ["PDK_ROOT"]) / KIT / DECK
+    table = json.loads(path.read_text())["drc_rules"]
+    return {key: round(value * 1000) for key, value in table.items()
+            if isinstance(value, (int, float)) and not isinstance(value, bool)}
+
+
+@pytest.fixture
+def rules_with(template):
+    """Rules of the kit with some values changed, given in micrometres by key: M1_b=0.21."""
+    def make(**changes):
+        values = dict(template.rules.values)
+        for key, value in changes.items():
+            assert key in values, f"{key} is not a rule of the kit's deck"
+            values[key] = value
+        return Rules(values, f"kit deck with {changes}")
+    return make
+
+
+@pytest.fixture
+def derived(template, rules_with):
+    """A template derived (not yet checked) from the kit's rules with some values changed."""
+    def make(**changes):
+        return Template(rules_with(**changes), template.layers).derive()
+    return make

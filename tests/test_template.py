@@ -1,0 +1,152 @@
+# ------------------------------------------------------------------------------
+# test_template.py    the row template recomputed from the deck's values
+# ------------------------------------------------------------------------------
+
+import re
+
+import pytest
+
+from adroit.tech.template import TemplateError
+
+HEIGHT = 3360      # 8 Metal1 tracks of 420 nm
+TRACK = 420
+NMOS = 900
+
+
+def up(value, grid):
+    return -(-value // grid) * grid
+
+
+# ------------------------------------------------------------------------------
+# Values recomputed from the raw deck, in nanometres
+# ------------------------------------------------------------------------------
+
+def test_rail_width(template, deck):
+    # a via landing on track 1 keeps M1.b to the rail
+    rail = 2 * (TRACK - deck["V1_a"] // 2 - deck["V1_c"] - deck["M1_b"])
+    assert rail == 270
+    assert template.rail_width == rail
+
+
+def test_nmos_band(template, deck):
+    # gate endcap Gat.c past the Activ, half of Gat.b to the mirrored row's endcap
+    bottom = deck["Gat_c"] + deck["Gat_b"] // 2
+    assert bottom == 270
+    assert (template.nmos_bottom, template.nmos_top) == (bottom, bottom + NMOS)
+
+
+def test_nwell_edge(template, deck):
+    assert deck["pSD_j"] <= deck["NW_d"]          # NW.d sets the edge, not pSD.j
+    edge = deck["Gat_c"] + deck["Gat_b"] // 2 + NMOS + deck["NW_d"]
+    assert edge == 1480
+    assert template.nwell_bottom == template.psd_bottom == edge
+
+
+def test_pmos_band(template, deck):
+    bottom = 1480 + deck["NW_c"]
+    top = HEIGHT - deck["Gat_c"] - deck["Gat_b"] // 2
+    assert (bottom, top, top - bottom) == (1790, 3090, 1300)
+    assert (template.pmos_bottom, template.pmos_top) == (bottom, top)
+    assert template.pmos_width == 1300
+
+
+def test_psd_overhang(template, deck):
+    overhang = up(deck["pSD_a"] / 2, deck["grid"])
+    assert overhang == 155
+    assert template.psd_overhang == overhang
+    assert template.psd_top == HEIGHT + overhang
+
+
+def test_tap_edges(template, deck):
+    tie = deck["Cnt_a"] + 2 * deck["Cnt_c"]
+    ntap_top = HEIGHT - 155 - deck["pSD_d1"]
+    ptap_bottom = 155 + deck["pSD_c1"]
+    assert (ntap_top - tie, ntap_top) == (2875, 3175)
+    assert (ptap_bottom, ptap_bottom + tie) == (185, 485)
+    assert (template.ntap_bottom, template.ntap_top) == (2875, 3175)
+    assert (template.ptap_bottom, template.ptap_top) == (185, 485)
+    assert template.nwell_top == max(3090 + deck["NW_c"], ntap_top + deck["NW_e"]) == 3415
+
+
+def test_every_clearance_is_met(template):
+    assert len(template.clearances) > 30
+    assert [item.name for item in template.clearances if not item.met] == []
+
+
+@pytest.mark.parametrize("name, value, least", [
+    ("rail width",                      270, 160),
+    ("VSS rail to landing on track 1",  420 - 105 - 135, 180),   # landing half 95 + 10
+    ("landings on adjacent tracks",     420 - 210, 180),
+    ("vias on adjacent tracks",         420 - 190, 220),
+    ("NWell to NMOS",                   1480 - 1170, 310),
+    ("PMOS width",                      3090 - 1790, 1250),
+    ("poly contact between the bands", 1790 - 1170 - 160, 2 * 140),
+    ("ptap to NWell",                   1480 - 485, 240),
+])
+def test_clearance_by_hand(template, name, value, least):
+    item = {item.name: item for item in template.clearances}[name]
+    assert (item.value, item.least) == (value, least)
+
+
+# ------------------------------------------------------------------------------
+# One grid step either side of a limit
+# ------------------------------------------------------------------------------
+
+LIMITS = [
+    # rule changed, value that exactly meets, value one step past, clearance, its rule
+    ("M1_a",  0.27,  0.275, "rail width",                              "M1.a"),
+    ("M1_b",  0.21,  0.215, "landings on adjacent tracks",             "M1.b"),
+    ("V1_b",  0.23,  0.235, "vias on adjacent tracks",                 "V1.b"),
+    ("Mn_b",  0.28,  0.285, "Metal2 wires on adjacent sites",          "Mn.b"),
+    ("NW_c",  0.36,  0.365, "PMOS width",                              "template"),
+    ("NW_d",  0.36,  0.365, "PMOS width",                              "template"),
+    ("NW_a",  1.935, 1.94,  "NWell band width",                        "NW.a"),
+    ("NW_e",  1.395, 1.4,   "NWell around the ntap",                   "NW.e"),
+    ("NW_f",  0.995, 1.0,   "ptap to NWell",                           "NW.f"),
+    ("pSD_a", 0.36,  0.365, "tap pSD height",                          "pSD.a"),
+    ("pSD_d", 0.18,  0.185, "tap pSD to a neighbour's NMOS",           "pSD.d"),
+    ("Act_b", 0.37,  0.375, "ntaps of mirrored rows",                  "Act.b"),
+    ("Cnt_e", 0.23,  0.235, "poly contact between the bands",         "Cnt.e"),
+    ("Gat_c", 0.055, 0.05,  "tap pSD to the mirrored row's NMOS gate", "pSD.j"),
+    ("pSD_c", 0.18,  0.175, "tap pSD to a neighbour's NMOS",           "pSD.d"),
+    ("Cnt_c", 0.045, 0.04,  "tap pSD height",                          "pSD.a"),
+]
+
+
+@pytest.mark.parametrize("key, met, past, name, rule", LIMITS, ids=[limit[0] for limit in LIMITS])
+def test_limit_exactly_met(derived, key, met, past, name, rule):
+    items = {item.name: item for item in derived(**{key: met}).check()}
+    assert items[name].value == items[name].least
+
+
+@pytest.mark.parametrize("key, met, past, name, rule", LIMITS, ids=[limit[0] for limit in LIMITS])
+def test_limit_one_step_past(derived, key, met, past, name, rule):
+    with pytest.raises(TemplateError, match=re.escape(name) + r" is [0-9.]+ um, under " + re.escape(rule)):
+        derived(**{key: past}).check()
+
+
+def test_rail_width_follows_m1_b(derived):
+    # M1.b at 0.235 gives a rail of exactly M1.a, but the landings on adjacent
+    # tracks (0.21 um apart) break M1.b first; at 0.24 the rail breaks M1.a too
+    assert derived(M1_b=0.235).rail_width == 160
+    with pytest.raises(TemplateError, match="landings on adjacent tracks") as error:
+        derived(M1_b=0.235).check()
+    assert "rail width" not in str(error.value)
+    assert derived(M1_b=0.24).rail_width == 150
+    with pytest.raises(TemplateError, match=r"rail width is 0\.150 um, under M1\.a 0\.160 um"):
+        derived(M1_b=0.24).check()
+
+
+def test_values_off_the_grid(derived):
+    with pytest.raises(TemplateError, match="off the manufacturing grid: nmos_bottom"):
+        derived(Gat_c=0.183).check()
+
+
+@pytest.mark.xfail(strict=True, reason="template.py check() has no 'landings on adjacent sites' clearance: "
+                   "SITE_WIDTH - landing_width (0.19 um) is never compared with M1.b")
+def test_landings_on_adjacent_sites(derived):
+    # M1.b 0.195 um: landings on adjacent Metal2 tracks of one Metal1 track are 0.19 um apart
+    template = derived(M1_b=0.195)
+    assert template.site_width - template.landing_width == 190
+    with pytest.raises(TemplateError, match="M1.b"):
+        template.check()
