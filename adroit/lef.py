@@ -108,6 +108,8 @@ class Abstract:
         owned = db.Region()
         for name, region in self.pins.items():
             port = metal.interacting(region)
+            if port.is_empty():
+                raise LefError(f"{cell}: pin {name} has a pin shape with no Metal1 under it")
             self.ports[name] = port
             owned += port
         for name, port in self.ports.items():

@@ -51,7 +51,7 @@ def test_pmos_band(template, deck):
 
 
 def test_psd_overhang(template, deck):
-    overhang = up(deck["pSD_a"] / 2, deck["grid"])
+    overhang = up((deck["pSD_a"] + 1) // 2, deck["grid"])
     assert overhang == 155
     assert template.psd_overhang == overhang
     assert template.psd_top == HEIGHT + overhang
@@ -75,7 +75,7 @@ def test_every_clearance_is_met(template):
 
 @pytest.mark.parametrize("name, value, least", [
     ("rail width",                      270, 160),
-    ("VSS rail to landing on track 1",  420 - 105 - 135, 180),   # landing half 95 + 10
+    ("VSS rail to landing on track 1",  420 - (95 + 10) - 135, 180),
     ("landings on adjacent tracks",     420 - 210, 180),
     ("vias on adjacent tracks",         420 - 190, 220),
     ("NWell to NMOS",                   1480 - 1170, 310),
@@ -88,6 +88,70 @@ def test_clearance_by_hand(template, name, value, least):
     assert (item.value, item.least) == (value, least)
 
 
+def clearances_from_deck(d):
+    """Every clearance of the row as (value, least), worked out from the deck's values."""
+    half = lambda value: up((value + 1) // 2, d["grid"])
+    landing = d["V1_a"] // 2 + d["V1_c"]                        # half height of a Via1 landing
+    rail = TRACK - landing - d["M1_b"]                           # half width of a rail
+    nmos_bottom = d["Gat_c"] + half(d["Gat_b"])
+    nmos_top = nmos_bottom + NMOS
+    edge = nmos_top + max(d["NW_d"], d["pSD_j"])                 # NWell and pSD edge
+    pmos_bottom = edge + max(d["NW_c"], d["pSD_i"])
+    overhang = half(max(d["pSD_a"], d["pSD_b"]))                 # pSD past the top edge
+    pmos_top = min(HEIGHT + overhang - d["pSD_i"], HEIGHT - nmos_bottom)
+    inset = max(half(d["Act_b"]), d["pSD_c"])                    # diffusion from a cell side
+    nwell_out = d["NW_c"] - inset                                # NWell past a cell side
+    tie = d["Cnt_a"] + 2 * d["Cnt_c"]
+    ntap_top = HEIGHT - overhang - d["pSD_d1"]
+    ptap_bottom = overhang + d["pSD_c1"]
+    nwell_top = max(pmos_top + d["NW_c"], ntap_top + d["NW_e"])
+    tie_inset = max(half(d["Act_b"]), d["NW_e"] - nwell_out, d["pSD_d1"])
+    return {
+        "rail width":                               (2 * rail, d["M1_a"]),
+        "VSS rail to landing on track 1":           (TRACK - landing - rail, d["M1_b"]),
+        "landing on track 7 to VDD rail":           (HEIGHT - rail - 7 * TRACK - landing, d["M1_b"]),
+        "landings on adjacent tracks":              (TRACK - 2 * landing, d["M1_b"]),
+        "landings on adjacent sites":               (480 - d["V1_a"] - 2 * d["V1_c1"], d["M1_b"]),
+        "vias on adjacent tracks":                  (TRACK - d["V1_a"], d["V1_b"]),
+        "vias on adjacent sites":                   (480 - d["V1_a"], d["V1_b"]),
+        "Metal2 wires on adjacent sites":           (480 - d["Mn_a"], d["Mn_b"]),
+        "NMOS endcaps across VSS":                  (2 * (nmos_bottom - d["Gat_c"]), d["Gat_b"]),
+        "PMOS endcaps across VDD":                  (2 * (HEIGHT - pmos_top - d["Gat_c"]), d["Gat_b"]),
+        "NWell to NMOS":                            (edge - nmos_top, d["NW_d"]),
+        "NWell around PMOS":                        (pmos_bottom - edge, d["NW_c"]),
+        "NWell around PMOS at the top":             (nwell_top - pmos_top, d["NW_c"]),
+        "NWell around PMOS at the sides":           (nwell_out + inset, d["NW_c"]),
+        "pSD to NMOS gate":                         (edge - nmos_top, d["pSD_j"]),
+        "pSD around PMOS gate":                     (pmos_bottom - edge, d["pSD_i"]),
+        "pSD around PMOS gate at the top":          (HEIGHT + overhang - pmos_top, d["pSD_i"]),
+        "pSD around PMOS at the sides":             (inset, d["pSD_c"]),
+        "pSD band width":                           (HEIGHT + overhang - edge, d["pSD_a"]),
+        "NWell band width":                         (nwell_top - edge, d["NW_a"]),
+        "diffusion across a cell edge":             (2 * inset, d["Act_b"]),
+        "PMOS width":                               (pmos_top - pmos_bottom, 1250),
+        "poly contact between the bands":           (pmos_bottom - nmos_top - d["Cnt_a"], 2 * d["Cnt_e"]),
+        "pSD bands of mirrored rows at a corner":   (2 * overhang, d["pSD_a"]),
+        "ntap to the next row's pSD":               (HEIGHT - overhang - ntap_top, d["pSD_d1"]),
+        "ntaps of mirrored rows":                   (2 * (HEIGHT - ntap_top), d["Act_b"]),
+        "NWell around the ntap":                    (ntap_top - tie - edge, d["NW_e"]),
+        "NWell around the ntap at the top":         (nwell_top - ntap_top, d["NW_e"]),
+        "NWell around the ntap at the sides":       (nwell_out + tie_inset, d["NW_e"]),
+        "ptaps of mirrored rows":                   (2 * ptap_bottom, d["Act_b"]),
+        "tap pSD of mirrored rows":                 (2 * overhang, d["pSD_b"]),
+        "tap pSD height":                           (tie + 2 * d["pSD_c1"], d["pSD_a"]),
+        "tap pSD to a neighbour's NMOS":            (inset, d["pSD_d"]),
+        "tap pSD to a neighbour's NMOS gate":       (inset + max(d["Act_c"], d["Cnt_f"]), d["pSD_j"]),
+        "tap pSD to the mirrored row's NMOS gate":  (overhang + nmos_bottom, d["pSD_j"]),
+        "ptap to NWell":                            (edge - ptap_bottom - tie, d["NW_f"]),
+    }
+
+
+def test_every_clearance_from_the_deck(template, deck):
+    expected = clearances_from_deck(deck)
+    found = {item.name: (item.value, item.least) for item in template.clearances}
+    assert found == expected
+
+
 # ------------------------------------------------------------------------------
 # One grid step either side of a limit
 # ------------------------------------------------------------------------------
@@ -95,7 +159,7 @@ def test_clearance_by_hand(template, name, value, least):
 LIMITS = [
     # rule changed, value that exactly meets, value one step past, clearance, its rule
     ("M1_a",  0.27,  0.275, "rail width",                              "M1.a"),
-    ("M1_b",  0.21,  0.215, "landings on adjacent tracks",             "M1.b"),
+    ("M1_b",  0.19,  0.195, "landings on adjacent sites",              "M1.b"),
     ("V1_b",  0.23,  0.235, "vias on adjacent tracks",                 "V1.b"),
     ("Mn_b",  0.28,  0.285, "Metal2 wires on adjacent sites",          "Mn.b"),
     ("NW_c",  0.36,  0.365, "PMOS width",                              "template"),
@@ -142,8 +206,6 @@ def test_values_off_the_grid(derived):
         derived(Gat_c=0.183).check()
 
 
-@pytest.mark.xfail(strict=True, reason="template.py check() has no 'landings on adjacent sites' clearance: "
-                   "SITE_WIDTH - landing_width (0.19 um) is never compared with M1.b")
 def test_landings_on_adjacent_sites(derived):
     # M1.b 0.195 um: landings on adjacent Metal2 tracks of one Metal1 track are 0.19 um apart
     template = derived(M1_b=0.195)

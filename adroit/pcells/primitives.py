@@ -95,7 +95,7 @@ def stack_shapes(t, width, gate_length, gates, contacts, anchor):
     pitch = r("Cnt.a") + r("Cnt.b")
     plan["metal"] = []
     most = contacts_that_fit(t, width, r("Cnt.c"))
-    if most < 1:
+    if most < 1 and plan["columns"]:
         raise ParameterError(f"w={width / 1000:g}u holds no contact with Cnt.c {r('Cnt.c') / 1000:g}u on both sides")
     for index, centre, mark in plan["columns"]:
         number = most if mark == "*" else count(f"contacts[{index}]", mark)

@@ -142,6 +142,7 @@ class Template:
             Clearance("VSS rail to landing on track 1",     track1_landing - self.rail_width // 2,          "M1.b",   r("M1.b")),
             Clearance("landing on track 7 to VDD rail",     self.height - self.rail_width // 2 - track7_landing, "M1.b", r("M1.b")),
             Clearance("landings on adjacent tracks",        TRACK_PITCH - self.landing_height,              "M1.b",   r("M1.b")),
+            Clearance("landings on adjacent sites",         SITE_WIDTH - self.landing_width,                "M1.b",   r("M1.b")),
             Clearance("vias on adjacent tracks",            TRACK_PITCH - self.via_size,                    "V1.b",   r("V1.b")),
             Clearance("vias on adjacent sites",             SITE_WIDTH - self.via_size,                     "V1.b",   r("V1.b")),
             Clearance("Metal2 wires on adjacent sites",     SITE_WIDTH - r("Mn.a"),                         "Mn.b",   r("Mn.b")),
