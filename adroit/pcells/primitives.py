@@ -67,7 +67,7 @@ def stack_plan(t, width, gate_length, gates, contacts):
     for index, mark in enumerate(contacts):
         contacted = mark != "-"
         if index in (0, gates):
-            span = ends if contacted else max(r("Act.c"), r("Cnt.f"))
+            span = ends if contacted else r("Act.c")
         else:
             span = inner if contacted else r("Gat.b")
         if contacted:
@@ -201,6 +201,18 @@ PRIMITIVES = {
     "tap":            (tap,            {"sites": "2"}),
 }
 
+DESCRIPTIONS = {
+    "w":        "Width",
+    "l":        "Gate length",
+    "ng":       "Gates",
+    "contacts": "Contacts of each diffusion: a count, * for as many as fit, - for none",
+    "anchor":   "Where counted columns sit: bottom, top or centre",
+    "layer":    "Contacted layer: activ or poly",
+    "n":        "Contacts",
+    "sites":    "Width in sites",
+    "implant":  "pSD band: core or none",
+}
+
 
 # ------------------------------------------------------------------------------
 # PCell declaration
@@ -214,7 +226,7 @@ class Primitive(db.PCellDeclarationHelper):
         self.primitive = name
         self.shaper, defaults = PRIMITIVES[name]
         for key, default in defaults.items():
-            self.param(key, self.TypeString, key, default=default)
+            self.param(key, self.TypeString, DESCRIPTIONS[key], default=default)
 
     def values(self):
         return {key: getattr(self, key) for key in PRIMITIVES[self.primitive][1]}
