@@ -212,3 +212,34 @@ def test_landings_on_adjacent_sites(derived):
     assert template.site_width - template.landing_width == 190
     with pytest.raises(TemplateError, match="M1.b"):
         template.check()
+
+
+# ------------------------------------------------------------------------------
+# Each greater or lesser of two rules, with either one ahead
+# ------------------------------------------------------------------------------
+
+PICKS = [
+    # rules changed, template value, expected in nanometres
+    ({},                         "nwell_bottom",    1170 + 310),
+    ({"pSD_j": 0.35},            "nwell_bottom",    1170 + 350),
+    ({},                         "pmos_bottom",     1480 + 310),
+    ({"pSD_i": 0.33},            "pmos_bottom",     1480 + 330),
+    ({},                         "pmos_top",        3360 - 180 - 90),
+    ({"pSD_i": 0.46},            "pmos_top",        3360 + 155 - 460),
+    ({},                         "psd_overhang",    155),
+    ({"pSD_a": 0.40},            "psd_overhang",    200),
+    ({"pSD_b": 0.40},            "psd_overhang",    200),
+    ({},                         "diffusion_inset", 180),
+    ({"Act_b": 0.40},            "diffusion_inset", 200),
+    ({},                         "nwell_top",       3175 + 240),
+    ({"NW_e": 0.20},             "nwell_top",       3090 + 310),
+    ({},                         "tie_inset",       240 - 130),
+    ({"Act_b": 0.24},            "tie_inset",       120),
+    ({"pSD_d1": 0.15},           "tie_inset",       150),
+]
+
+
+@pytest.mark.parametrize("changes, name, expected", PICKS,
+                         ids=[f"{name}-{'-'.join(changes) or 'kit'}" for changes, name, _ in PICKS])
+def test_greater_or_lesser_follows_either_rule(derived, changes, name, expected):
+    assert getattr(derived(**changes), name) == expected
