@@ -224,5 +224,5 @@ def write(cell, gds_path, cdl_path, lef_path, cell_class, template=None):
     template = template or Template.load()
     ports, directions = pin_directions(cdl_path, cell)
     abstract = Abstract(gds_path, cell, template)
-    write_cell(lef_path, abstract, ports, directions, cell_class, f"build/gds/{cell}.gds")
+    write_cell(lef_path, abstract, ports, directions, cell_class, Path(gds_path).as_posix())
     return abstract
