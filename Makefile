@@ -10,9 +10,9 @@ CONFIG := signoff/adroit.toml
 # Each step prints its wall and CPU time, so the CI budget is measured.
 timed = TIMEFORMAT='step $(1): %R s wall, %U s user, %S s system'; time $(2)
 
-.PHONY: all install views update test signoff check clean
+.PHONY: all install views extract lib verilog datasheet update test signoff check clean
 
-all: views
+all: datasheet
 
 # ------------------------------------------------------------------------------
 # Setup
@@ -32,19 +32,40 @@ install: $(STAMP)
 views: $(STAMP)
 	@$(call timed,views,$(PYTHON) -m adroit.views --gds build/gds --lef build/lef)
 
-# Copies the built LEF over the committed one; signoff's rebuilt check compares them.
-update: views
+# Kit cells are extracted beside the library's own for the datasheets.
+extract: views
+	@$(call timed,extract,signoff extract $(CONFIG) $$($(PYTHON) -c 'from adroit.cells import CELLS, peers; print(*CELLS, *peers())'))
+
+lib: extract
+	@$(call timed,characterise,$(PYTHON) -m adroit.characterise --out build/lib --peers build/lib/peers)
+
+# ------------------------------------------------------------------------------
+# Views made from the committed Liberty
+# ------------------------------------------------------------------------------
+
+verilog: $(STAMP)
+	@$(call timed,verilog,$(PYTHON) -m adroit.verilog --out build/verilog)
+
+datasheet: lib verilog
+	@$(call timed,datasheet,$(PYTHON) -m adroit.datasheet --out build/doc/datasheet)
+
+# Copies built views over the committed ones; signoff's rebuilt check compares them.
+update: views lib
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/lib/peers/*.lib doc/datasheet/
+	$(PYTHON) -m adroit.verilog --out verilog
+	$(PYTHON) -m adroit.datasheet --out doc/datasheet
 	$(PYTHON) -m adroit.tech.document > doc/template.rst
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: views
+test: datasheet
 	@$(call timed,pytest,$(PYTHON) -m pytest -q tests)
 
-signoff: views
+signoff: datasheet
 	@$(call timed,signoff,signoff run $(CONFIG))
 
 check: test signoff

@@ -9,3 +9,8 @@ CELLS = {
     "ad_tap":    ad_tap,
     "ad_fill_1": ad_fill_1,
 }
+
+
+def peers():
+    """Kit cells that the datasheets set beside the library's own."""
+    return [module.PEER for module in CELLS.values() if getattr(module, "PEER", "")]

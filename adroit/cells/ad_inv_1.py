@@ -4,8 +4,11 @@
 
 from adroit.cells.builder import CellBuilder
 
-SITES = 3
-CLASS = "CORE"
+SITES     = 3
+CLASS     = "CORE"
+FUNCTIONS = {"Y": "!A"}
+DRIVE     = 1
+PEER      = "sg13g2_inv_1"
 
 
 def build(layout):

@@ -1,0 +1,67 @@
+# ------------------------------------------------------------------------------
+# cell.py    what the characteriser knows of one cell
+# ------------------------------------------------------------------------------
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from adroit.characterise import CharacteriseError
+from adroit.characterise import logic
+
+SUPPLIES = ("VDD", "VSS")
+
+
+@dataclass(frozen=True)
+class CellView:
+    name:      str
+    netlist:   Path
+    ports:     tuple       # in the netlist's order
+    inputs:    tuple
+    outputs:   tuple
+    functions: dict        # output: parsed Liberty function
+    drive:     int
+    area:      float       # square micrometres
+
+
+def subckt_ports(netlist, name):
+    """Port order of the named subcircuit in a SPICE netlist."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise CharacteriseError(f"netlist {path} is missing; run signoff extract first")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return tuple(words[2:])
+    raise CharacteriseError(f"{path} has no subcircuit {name}")
+
+
+def describe(name, netlist, directions, functions, drive, area):
+    """A cell view, checked against its netlist's ports and its functions' pins."""
+    ports = subckt_ports(netlist, name)
+    missing = [port for port in SUPPLIES if port not in ports]
+    if missing:
+        raise CharacteriseError(f"{name}: netlist lacks supply port {', '.join(missing)}")
+    signals = [port for port in ports if port not in SUPPLIES]
+    unknown = [port for port in signals if directions.get(port) not in ("INPUT", "OUTPUT")]
+    if unknown:
+        raise CharacteriseError(f"{name}: no input or output direction for {', '.join(unknown)}")
+    inputs = tuple(port for port in signals if directions[port] == "INPUT")
+    outputs = tuple(port for port in signals if directions[port] == "OUTPUT")
+    parsed = {output: logic.parse(text) for output, text in functions.items()}
+    if set(parsed) != set(outputs):
+        raise CharacteriseError(f"{name}: functions given for {sorted(parsed)}, outputs are {list(outputs)}")
+    for output, function in parsed.items():
+        stray = logic.pins(function) - set(inputs)
+        if stray:
+            raise CharacteriseError(f"{name}: function of {output} names {', '.join(sorted(stray))}, no input")
+    if area <= 0:
+        raise CharacteriseError(f"{name}: area must be positive, not {area}")
+    return CellView(name, Path(netlist), ports, inputs, outputs, parsed, drive, area)
+
+
+def node(port):
+    """The deck's node name for a port; ngspice folds case."""
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z_0-9]*", port):
+        raise CharacteriseError(f"port {port!r} can't be a node name")
+    return port.lower()

@@ -1,0 +1,49 @@
+# ------------------------------------------------------------------------------
+# grid.py    table indices, stated points and run windows
+# ------------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+from adroit.characterise import CharacteriseError
+from adroit.characterise.measure import SLEW_HIGH, SLEW_LOW
+
+# Input slews (20% to 80%) and loads of a drive-1 cell; a cell of drive N takes N times the loads.
+SLEWS = (0.02e-9, 0.06e-9, 0.15e-9, 0.5e-9, 1.5e-9)
+LOADS = (1e-15, 4e-15, 12e-15, 40e-15, 150e-15)
+
+# The datasheet and the Verilog delays read the tables here, near a fanout of four.
+STATED_SLEW = 1
+STATED_LOAD = 2
+
+LEAD        = 0.2e-9       # quiet time before the first edge
+SETTLE      = 1e-9         # least time after an edge's ramp ends
+PER_FARAD   = 5e4          # seconds of settling per farad of load at drive 1, 50 ns per pF
+
+
+@dataclass(frozen=True)
+class Grid:
+    slews: tuple
+    loads: tuple
+
+    @classmethod
+    def for_drive(cls, drive):
+        if drive not in (1, 2, 4, 8):
+            raise CharacteriseError(f"no table grid for drive {drive}")
+        return cls(SLEWS, tuple(load * drive for load in LOADS))
+
+    def points(self):
+        return [(i, j) for i in range(len(self.slews)) for j in range(len(self.loads))]
+
+    @property
+    def stated(self):
+        return STATED_SLEW, STATED_LOAD
+
+
+def ramp(slew):
+    """A straight ramp's whole duration for a 20% to 80% slew."""
+    return slew / (SLEW_HIGH - SLEW_LOW)
+
+
+def window(slew, load, drive=1):
+    """Time from an edge's start that the output is given to settle."""
+    return 3 * ramp(slew) + SETTLE + PER_FARAD * load / drive
