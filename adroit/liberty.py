@@ -207,7 +207,10 @@ class Group:
             raise LibertyError(f"{self.kind} {' '.join(self.arguments)} has {len(found)} {name} tables")
         group = found[0]
         first, second = group.numbers("index_1"), group.numbers("index_2")
-        rows = [[float(word) for word in re.split(r"[,\s]+", row.strip()) if word] for row in group.get("values")]
+        try:
+            rows = [[float(word) for word in re.split(r"[,\s]+", row.strip()) if word] for row in group.get("values")]
+        except ValueError:
+            raise LibertyError(f"{name} table holds a value that is not a number") from None
         if len(rows) != len(first) or any(len(row) != len(second) for row in rows):
             raise LibertyError(f"{name} table is not {len(first)} by {len(second)}")
         return first, second, rows

@@ -194,7 +194,7 @@ def leakage(cell, corner, folder):
     found = {}
     for index, state in enumerate(every):
         watts = printed[f"power{index}"]
-        if watts <= 0:
+        if not watts > 0:
             raise measure.MeasureError(f"{cell.name} at {corner.name}: leakage in state {logic.when(state)} is {watts:.3g} W")
         found[logic.when(state)] = watts
     return found

@@ -41,7 +41,7 @@ def _tokens(text):
 
 
 def parse(text):
-    """!A, A&B, A|B, A^B and brackets; ! binds tightest, then &, ^ and |."""
+    """!A, A&B, A|B, A^B and brackets; ! binds tightest, then ^, & and |, as in Liberty."""
     tokens = _tokens(text)
     position = 0
 
@@ -86,9 +86,9 @@ def parse(text):
             return True
         return False
 
-    both = binary("and", "&", unary)
-    differ = binary("xor", "^", both)
-    either = binary("or", "|", differ)
+    differ = binary("xor", "^", unary)
+    both = binary("and", "&", differ)
+    either = binary("or", "|", both)
     tree = either()
     if position != len(tokens):
         raise LogicError(f"function {text!r}: unexpected {tokens[position]!r}")

@@ -2,6 +2,7 @@
 # measure.py    crossings, slews and charges on sampled waveforms
 # ------------------------------------------------------------------------------
 
+import math
 from bisect import bisect_left
 
 from adroit.characterise import CharacteriseError
@@ -26,6 +27,8 @@ def _edge(edge):
 def _check(time, values):
     if len(time) != len(values) or len(time) < 2:
         raise MeasureError("a waveform needs two or more samples, as many values as times")
+    if not all(map(math.isfinite, values)):
+        raise MeasureError("a waveform holds a value that is not a finite number")
 
 
 # ------------------------------------------------------------------------------
@@ -106,7 +109,7 @@ def integral(time, values, start, end):
 def settled(time, values, level, tolerance, at):
     """Fails unless the waveform lies within tolerance of level at time at."""
     found = value_at(time, values, at)
-    if abs(found - level) > tolerance:
+    if not abs(found - level) <= tolerance:
         raise MeasureError(f"at {at:.4g} s the waveform is {found:.4g}, not within {tolerance:.3g} of {level:.4g}")
     return found
 

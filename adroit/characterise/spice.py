@@ -2,6 +2,7 @@
 # spice.py    ngspice decks, runs and their outputs
 # ------------------------------------------------------------------------------
 
+import math
 import os
 import re
 import shutil
@@ -12,7 +13,6 @@ from adroit.characterise import CharacteriseError
 
 KIT     = "ihp-sg13g2"
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
-RUNS    = 600          # seconds one ngspice process may take before it is stopped
 
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"interrupted due to error|Timestep too small|no such command|"
@@ -77,11 +77,9 @@ def run(deck, folder, name="deck"):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=RUNS)
+                              capture_output=True, text=True)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{path} ran past {RUNS} s") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
@@ -113,7 +111,9 @@ def read_waveforms(path):
         try:
             values = [float(word) for word in words]
         except ValueError:
-            raise SimulationError(f"{path}:{number}: unreadable number in {' '.join(words)!r}") from None
+            values = []
+        if len(values) != len(words) or not all(map(math.isfinite, values)):
+            raise SimulationError(f"{path}:{number}: unreadable number in {' '.join(words)!r}")
         for name, value in zip(names, values):
             columns[name].append(value)
     time = columns["time"]
@@ -131,9 +131,12 @@ def read_printed(log, names):
             if match.group(1) in found:
                 raise SimulationError(f"{match.group(1)} was printed twice")
             try:
-                found[match.group(1)] = float(match.group(2))
+                value = float(match.group(2))
             except ValueError:
-                raise SimulationError(f"unreadable value in {line.strip()!r}") from None
+                value = math.nan
+            if not math.isfinite(value):
+                raise SimulationError(f"unreadable value in {line.strip()!r}")
+            found[match.group(1)] = value
     missing = [name for name in names if name not in found]
     if missing:
         raise SimulationError(f"ngspice did not print {', '.join(missing)}")

@@ -25,7 +25,8 @@ The machine needs the tools below on PATH, and PDK_ROOT naming the folder that h
 |----------------------------|-----------------------------------------------------------|
 | python3 3.11 with pip      | the package adroit, which installs klayout and pytest      |
 | GNU make                   | the two commands below                                    |
-| signoff                    | the project's sign-off; it runs KLayout, Magic, Netgen and ngspice |
+| ngspice 45                 | the characteriser and the tests, with the kit's OSDI models |
+| signoff                    | the project's sign-off and its extraction; it runs KLayout, Magic, Netgen and ngspice |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/adroit.toml` is signed off. While
 signoff/pending holds a row, the run ends in `SIGNOFF OPEN` and the library is not released.
@@ -36,21 +37,38 @@ The two commands below set up the package and run the main job, then the tests w
 
 | command      | does                                                                 |
 |--------------|----------------------------------------------------------------------|
-| `make`       | installs the package, writes build/gds/CELL.gds and build/lef/CELL.lef |
+| `make`       | installs the package, then builds GDS, LEF, extracted netlists, Liberty, Verilog and datasheets under build/ |
 | `make check` | the above, pytest, `signoff run signoff/adroit.toml`, then prints signoff/pending |
 
-`make update` copies the built LEF files over the committed ones in lef/ and writes
-doc/template.rst again. signoff's rebuilt check fails while they differ. The locked limits file is
+`make` runs the steps below in order. Each prints its wall and CPU time.
+
+| target          | writes                                                                    |
+|-----------------|---------------------------------------------------------------------------|
+| `make views`    | build/gds/CELL.gds and build/lef/CELL.lef                                 |
+| `make extract`  | build/extracted/CELL.spice by `signoff extract`, for the kit cells beside which the datasheets set ours too |
+| `make lib`      | build/lib/adroit_CORNER.lib at every corner of the limits file, and build/lib/peers for the kit cells at tt |
+| `make verilog`  | build/verilog/CELL.v, with delays from the committed tt Liberty           |
+| `make datasheet`| build/doc/datasheet/CELL.md from the committed Liberty                    |
+
+`make update` copies the built LEF and Liberty over the committed files and writes the Verilog
+models, the datasheets and doc/template.rst again. signoff's rebuilt check fails while a committed
+view differs from the one just built, beyond 1% for a Liberty figure. The locked limits file is
 kept as an equal copy of the specification's, which `signoff run` compares by itself.
+
+The characteriser runs ngspice on the netlists of `signoff extract`, with the kit's models loaded
+as signoff loads them, so that signoff's arcs check simulates the very circuit that the tables
+describe. One ngspice process runs each cell, corner and arc, and a pool of one worker per core
+runs them in folders under build/characterise.
 
 ## 4. Layout
 
 | folder    | holds                                                            |
 |-----------|------------------------------------------------------------------|
-| adroit/   | tech (rules, layers, template), pcells, cells, lef, views        |
+| adroit/   | tech (rules, layers, template), pcells, cells, lef, views, characterise, liberty, verilog, datasheet |
 | cells/    | CDL schematics, written apart from the layout                    |
 | lef/      | committed LEF abstracts and the site                              |
-| verilog/  | Verilog models                                                   |
-| doc/      | the template, the design review table and the route of each cell |
+| lib/      | committed Liberty, one file per corner                            |
+| verilog/  | Verilog models with delays from the tt Liberty                    |
+| doc/      | the template, the datasheets, the design review table and the route of each cell |
 | signoff/  | the sign-off configuration, the locked limits and the open list  |
 | tests/    | pytest, with own inputs in tests/cases                           |
