@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from adroit import liberty
-from adroit.cells import CELLS
+from adroit.cells import CELLS, logic_cells
 from adroit.characterise import CharacteriseError, corners
 from adroit.characterise.cell import SUPPLIES
 from adroit.characterise.grid import STATED_LOAD, STATED_SLEW
@@ -106,7 +106,7 @@ def main(argv=None):
     parser.add_argument("--peers", default=PEERS, help="folder of the kit cells' Liberty")
     parser.add_argument("cells", nargs="*", help="cells to write (default: every logic cell)")
     options = parser.parse_args(argv)
-    logic = [name for name, module in CELLS.items() if getattr(module, "FUNCTIONS", None)]
+    logic = logic_cells()
     names = options.cells or logic
     unknown = [name for name in names if name not in logic]
     if unknown:
@@ -115,7 +115,7 @@ def main(argv=None):
         every = corners.load()
         libraries = {corner.name: liberty.read(corner.lib) for corner in every}
         typical = next(corner for corner in every if corner.name == "tt")
-        peer_path = Path(options.peers, "peers_" + typical.library.split("_", 1)[1] + ".lib")
+        peer_path = Path(options.peers, f"{typical.peers}.lib")
         peer_library = liberty.read(peer_path)
         sources = [corner.lib for corner in every] + [str(peer_path)]
         Path(options.out).mkdir(parents=True, exist_ok=True)

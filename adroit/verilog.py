@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from adroit import liberty
-from adroit.cells import CELLS
+from adroit.cells import logic_cells
 from adroit.characterise import CharacteriseError, logic
 from adroit.characterise.cell import SUPPLIES
 from adroit.characterise.grid import STATED_LOAD, STATED_SLEW
@@ -62,10 +62,6 @@ def model(name, library, source):
                   "    specify"] + paths + ["    endspecify"]
     lines += ["endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
-
-
-def logic_cells():
-    return [name for name, module in CELLS.items() if getattr(module, "FUNCTIONS", None)]
 
 
 def main(argv=None):

@@ -6,10 +6,11 @@
 Design review
 =============
 
-This is the project's own table of the faults found in the plan before design work began. It
-follows findings R1 to R9 of Design review of the adroit-clock architecture and the three cases
-S1 to S3 of a second review of the plan. Each row gives the failing case, its severity, the fix,
-and the test or run that covers it, with whether that test or run exists now.
+This is the project's own table of the faults found in the plan before design work began, and of
+those that the project's tests found in its own code since. It follows findings R1 to R9 of Design
+review of the adroit-clock architecture, the three cases S1 to S3 of a second review of the plan,
+and the cases C1 to C4 of the characteriser. Each row gives the failing case, its severity, the
+fix, and the test or run that covers it, with whether that test or run exists now.
 
 1. Findings R1 to R9
 ====================
@@ -148,7 +149,54 @@ the cases in the form of section 1, with the pending row under Status.
      - a project test of that comparison
      - not built yet, row library:characterise:dfflb_power_states
 
-3. Status words
+3. Findings while building the characteriser
+============================================
+
+The project's own tests of the characteriser found the faults below in its first version. Each
+was fixed in the same issue, and the test that found it now passes. The table gives them in the
+form of section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - The function reader bound ``&`` tighter than ``^``, so ``A&B^C`` read as ``(A&B)^C``,
+       where Liberty reads ``A&(B^C)``.
+     - medium, as a cell function written without brackets would get wrong arcs and a wrong
+       Verilog model
+     - ``^`` binds tighter than ``&``, as in Liberty.
+     - tests/test_logic.py, test_xor_binds_tighter_than_and
+     - exists
+   * - C2
+     - A waveform or printed value of ``nan`` or ``inf`` from ngspice was read as a number.
+     - medium, as a broken run could give a figure
+     - Readers refuse every value that is not a finite number.
+     - tests/test_spice.py, the nan cases of read_waveforms and read_printed
+     - exists
+   * - C3
+     - The settling test passed an output sample that was not a number, and so did the leakage
+       sign test.
+     - medium, as an unsettled edge could be measured
+     - Measurements refuse waveforms with values that are not finite, and comparisons are
+       written so that a value that is not a number fails them.
+     - tests/test_measure.py, test_settled_fails_on_a_value_that_is_not_a_number
+     - exists
+   * - C4
+     - A Liberty table with a word that is no number stopped the Verilog and datasheet writers
+       with a traceback instead of an error naming the file.
+     - low, as the run failed all the same
+     - The table reader reports the table and the file.
+     - tests/test_liberty.py, test_table_value_not_a_number_fails
+     - exists
+
+4. Status words
 ===============
 
 The Status columns use the words below.

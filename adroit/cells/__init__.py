@@ -11,6 +11,11 @@ CELLS = {
 }
 
 
+def logic_cells():
+    """Cells with a Liberty function, which are characterised and modelled."""
+    return [name for name, module in CELLS.items() if getattr(module, "FUNCTIONS", None)]
+
+
 def peers():
     """Kit cells that the datasheets set beside the library's own."""
     return [module.PEER for module in CELLS.values() if getattr(module, "PEER", "")]

@@ -18,7 +18,7 @@ from adroit.characterise.spice import pdk_root
 from adroit.lef import pin_directions
 from adroit.tech.template import Template
 
-GENERATOR = "python -m adroit.characterise from build/extracted/CELL.spice"
+GENERATOR = "python -m adroit.characterise"
 PEER_LEF  = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 PHYSICAL  = {"CORE SPACER": "filler", "CORE WELLTAP": "tap"}
 
@@ -149,9 +149,9 @@ def main(argv=None):
                 path = Path(options.out, Path(corner.lib).name)
             else:
                 cells = written
-                path = Path(options.peers, "peers_" + corner.library.split("_", 1)[1] + ".lib")
+                path = Path(options.peers, f"{corner.peers}.lib")
             grids = {cell.name: Grid.for_drive(cell.drive) for cell in logic_cells + peer_cells}
-            liberty.write(path, corner, cells, grids, GENERATOR)
+            liberty.write(path, corner, cells, grids, f"{GENERATOR} from {options.extracted}/CELL.spice")
             print(f"characterise: {path}")
     except CharacteriseError as error:
         print(f"characterise: {error}", file=sys.stderr)

@@ -25,6 +25,11 @@ class Corner:
         """The Liberty library name, the file name without its suffix."""
         return Path(self.lib).stem
 
+    @property
+    def peers(self):
+        """The library name of the kit cells characterised at this corner."""
+        return "peers_" + self.library.split("_", 1)[-1]
+
 
 def load(path=LIMITS):
     path = Path(path)
