@@ -69,6 +69,6 @@ runs them in folders under build/characterise.
 | lef/      | committed LEF abstracts and the site                              |
 | lib/      | committed Liberty, one file per corner                            |
 | verilog/  | Verilog models with delays from the tt Liberty                    |
-| doc/      | the template, the datasheets, the design review table and the route of each cell |
+| doc/      | the template, the characterisation method, the datasheets, the design review table and the route of each cell |
 | signoff/  | the sign-off configuration, the locked limits and the open list  |
 | tests/    | pytest, with own inputs in tests/cases                           |
