@@ -114,7 +114,9 @@ def main(argv=None):
     try:
         every = corners.load()
         libraries = {corner.name: liberty.read(corner.lib) for corner in every}
-        typical = next(corner for corner in every if corner.name == "tt")
+        typical = next((corner for corner in every if corner.name == "tt"), None)
+        if typical is None:
+            raise CharacteriseError("the limits file has no tt corner")
         peer_path = Path(options.peers, f"{typical.peers}.lib")
         peer_library = liberty.read(peer_path)
         sources = [corner.lib for corner in every] + [str(peer_path)]
@@ -123,8 +125,8 @@ def main(argv=None):
             peer = getattr(CELLS[name], "PEER", "")
             Path(options.out, f"{name}.md").write_text(sheet(name, libraries, peer, peer_library, sources))
             print(f"datasheet: {name}")
-    except (CharacteriseError, StopIteration) as error:
-        print(f"datasheet: {error or 'the limits file has no tt corner'}", file=sys.stderr)
+    except CharacteriseError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -36,9 +36,8 @@ def model(name, library, source):
              "`timescale 1ns / 1ps",
              "`celldefine",
              f"module {name} ({', '.join(signals)});"]
-    width = max(len(direction) for direction in ("input", "output"))
     for port in signals:
-        lines.append(f"    {directions[port].lower():<{width}} {port};")
+        lines.append(f"    {directions[port].lower():<6} {port};")
     assigns, paths, point = [], [], None
     for port in signals:
         if directions[port] != "OUTPUT":

@@ -36,7 +36,8 @@ def peer_area(name, root):
     path = Path(root, PEER_LEF)
     if not path.is_file():
         raise CharacteriseError(f"the kit's cell LEF {path} is missing")
-    found = re.search(rf"^MACRO {re.escape(name)}\s*$.*?^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", path.read_text(), re.M | re.S)
+    macro = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", path.read_text(), re.M | re.S)
+    found = macro and re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.M)
     if not found:
         raise CharacteriseError(f"{path} has no macro {name} with a SIZE")
     return float(found.group(1)) * float(found.group(2))
