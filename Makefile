@@ -6,13 +6,16 @@ SHELL  := bash
 PYTHON ?= python3
 STAMP  := build/.installed
 CONFIG := signoff/adroit.toml
+BLOCK  := build/block
+DESIGN := flow/designs/inv_chain/config.mk
+ROUTED := $(BLOCK)/results/adroit/inv_chain/base
 
 # Each step prints its wall and CPU time, so the CI budget is measured.
 timed = TIMEFORMAT='step $(1): %R s wall, %U s user, %S s system'; time $(2)
 
-.PHONY: all install views extract lib verilog datasheet update test signoff check clean
+.PHONY: all install views extract lib verilog datasheet platform block update test signoff check clean
 
-all: datasheet
+all: datasheet block
 
 # ------------------------------------------------------------------------------
 # Setup
@@ -49,6 +52,21 @@ verilog: $(STAMP)
 datasheet: lib verilog
 	@$(call timed,datasheet,$(PYTHON) -m adroit.datasheet --out build/doc/datasheet)
 
+# ------------------------------------------------------------------------------
+# Routed block
+# ------------------------------------------------------------------------------
+
+platform: $(STAMP)
+	@$(call timed,platform,$(PYTHON) -m adroit.flow --out build/flow)
+
+# The flow starts afresh each time, since it would not see a changed view.
+block: views platform
+	@rm -rf $(BLOCK) && mkdir -p $(BLOCK)
+	@$(call timed,block,$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/$(DESIGN) \
+		WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$$(nproc) > $(BLOCK)/flow.log 2>&1) \
+		|| { tail -40 $(BLOCK)/flow.log; exit 1; }
+	@set -o pipefail; $(PYTHON) -m adroit.block $(ROUTED)/6_final.def --lef lef/*.lef | tee $(BLOCK)/summary.txt
+
 # Copies built views over the committed ones; signoff's rebuilt check compares them.
 update: views lib
 	cp build/lef/*.lef lef/
@@ -57,6 +75,7 @@ update: views lib
 	$(PYTHON) -m adroit.verilog --out verilog
 	$(PYTHON) -m adroit.datasheet --out doc/datasheet
 	$(PYTHON) -m adroit.tech.document > doc/template.rst
+	$(PYTHON) -m adroit.flow --out flow
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -65,10 +84,10 @@ update: views lib
 test: datasheet
 	@$(call timed,pytest,$(PYTHON) -m pytest -q tests)
 
-signoff: datasheet
+signoff: datasheet block
 	@$(call timed,signoff,signoff run $(CONFIG))
 
-check: test signoff
+check: block test signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -9,7 +9,7 @@ Design review
 This is the project's own table of the faults found in the plan before design work began, and of
 those that the project's tests found in its own code since. It follows findings R1 to R9 of Design
 review of the adroit-clock architecture, the three cases S1 to S3 of a second review of the plan,
-and the cases C1 to C4 of the characteriser. Each row gives the failing case, its severity, the
+the cases C1 to C4 of the characteriser and the cases B1 and B2 of the first routed block. Each row gives the failing case, its severity, the
 fix, and the test or run that covers it, with whether that test or run exists now.
 
 1. Findings R1 to R9
@@ -49,16 +49,17 @@ The table below gives one row per finding of the design review. Severity is the 
        the row template lies on the router's grid.
      - high
      - The platform's track and power grid files are generated from the row template.
-     - a unit test that the generated files equal the template, and the routed check on the first
-       block, an inverter chain using tracks 1 and 7
-     - not built yet
+     - tests/test_flow.py, which compares the committed track, power grid and tap files and the
+       block's core origin with the template and fails a track one pitch off, and signoff routed on
+       inv_chain, whose Metal1 wires use tracks 1 and 7 (doc/block.rst)
+     - exists
    * - R4
      - A Metal2 power strap on a site edge blocks two Metal2 columns, so an ad_inv_1 placed under it
        loses its only access to A.
      - medium
      - Power straps are on Metal4 and Metal5, and Metal2 is left to pins.
      - the routed check on the first block and on the demonstrator
-     - not built yet
+     - exists for inv_chain, whose every A is reached; the demonstrator not built yet
    * - R5
      - A wide rail leaves a Via1 pin on track 1 short of Metal1 spacing, and an NWell edge above
        mid-height leaves no room for a one-finger PMOS of about 1.3 um.
@@ -196,7 +197,44 @@ form of section 1.
      - tests/test_liberty.py, test_table_value_not_a_number_fails
      - exists
 
-4. Status words
+4. Findings while routing the first block
+=========================================
+
+The first block, inv_chain, met the two cases below. The table gives them in the form of
+section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - B1
+     - OpenROAD's resizer stops with RSZ-0022 or RSZ-0110 in a library with no buffer, so the flow
+       ends at floorplan, placement or clock tree synthesis and no block is routed.
+     - high, as no block could be routed before ad_buf_2
+     - The platform leaves out the steps that buffer or tie, and flow/platform/unbuffered.tcl
+       replaces repair_design and clock_tree_synthesis by a line in the log. The clock tree
+       stand-in refuses a clock with a source pin. The steps return with ad_buf_2, ad_tiehi and
+       ad_tielo.
+     - tests/test_unbuffered.py, which runs the stand-in on a virtual and on a real clock
+     - exists
+   * - B2
+     - Every Metal1 track inside ad_inv_1 is covered by its pins or rail straps, so the router puts
+       a Metal1 wire on track 1 or 7 only in a gap of fillers. In trial runs placed more densely,
+       chains of ad_inv_1 routed with track 7 bare, and the routed check then says nothing of
+       R3's followpin clearance there.
+     - medium, as R3 would pass unseen
+     - The chain is placed evenly over a core that it fills to 62.8%. ``make block`` fails if
+       track 1 or 7 carries no Metal1 wire. The block has 4 wires on track 1 and 1 on track 7.
+     - adroit/block.py in ``make block``, with tests/test_block.py
+     - exists, with a thin margin on track 7
+
+5. Status words
 ===============
 
 The Status columns use the words below.

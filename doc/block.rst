@@ -1,0 +1,165 @@
+.. ----------------------------------------------------------------------------
+.. block.rst    the first routed block, inv_chain
+.. ----------------------------------------------------------------------------
+
+=========
+inv_chain
+=========
+
+inv_chain is the first block placed and routed on adroit_site. It holds only ad_inv_1, ad_tap
+and ad_fill_1, and shows that the site, rows, taps, tracks and power grid of the row template
+serve OpenROAD-flow-scripts before any flip-flop is drawn. ``make block`` runs it into
+build/block, and signoff's routed check judges its 6_final.odb and 6_final.gds.
+
+1. Platform
+===========
+
+flow/platform is an OpenROAD-flow-scripts platform that lies outside $FLOW_HOME. It takes the
+kit's technology LEF, its KLayout technology and layer map, and the RC values of the kit's flow
+platform. Every geometric setting is the library's own. The table below gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Setting
+     - Value
+     - Source
+   * - site
+     - adroit_site, 0.48 by 3.36 um
+     - lef/adroit_site.lef
+   * - cells
+     - lef/*.lef, lib/adroit_tt_1p20V_25C.lib, build/gds/*.gds
+     - the library's views
+   * - tracks, all of Metal1 to Metal5
+     - x at 0.24 + 0.48 n, y at 0.42 k
+     - make_tracks.tcl
+   * - followpins
+     - Metal1, 0.27 um wide
+     - pdn.tcl
+   * - straps
+     - Metal4 and Metal5, 1.2 um wide at a pitch of 20.16 um, centred on a track. No ring.
+     - pdn.tcl
+   * - taps
+     - ad_tap, ``tapcell -distance 18.24``
+     - tapcell.tcl
+   * - filler
+     - ad_fill_1
+     - config.mk
+   * - routing layers
+     - Metal1 to Metal5
+     - config.mk
+
+adroit/flow.py writes make_tracks.tcl, pdn.tcl and tapcell.tcl from adroit/tech/template.py.
+tapcell staggers the taps of alternate rows, so its distance is half the spacing of taps along
+one row. A diffusion point at the start of a row is then about that distance from the tie of the
+neighbouring row that shares its well, and at most half a row high away from it. The distance is
+LU.a and LU.b of 20 um, less half a row, rounded down to whole sites.
+
+The library has no buffer and no tie cell yet. OpenROAD's resizer stops without a buffer, so the
+platform leaves out timing-driven placement, port buffering, tie insertion, repair after global
+routing and repair after the clock tree. flow/platform/unbuffered.tcl replaces
+``repair_design`` and ``clock_tree_synthesis`` by a line in the log. Its clock tree stand-in
+refuses any clock with a source pin, so a clocked block fails rather than go without a tree.
+These steps return with ad_buf_2, ad_tiehi and ad_tielo, whose rows are on the pending list.
+The flow's antenna check runs. The library has no antenna diode, so a violation could not be
+repaired.
+
+2. Design
+=========
+
+The design is three chains of 100 ad_inv_1, written by adroit/flow.py to
+flow/designs/inv_chain/inv_chain.v and given to the flow as its synthesised netlist. Chain n
+runs from input an to output yn. A virtual clock of 10 ns times the chains at tt.
+
+The core starts at (4.80, 6.72) um, a whole number of sites and rows from the die's origin, so
+that every track of every row lies on the router's grid. It is 106 sites wide and 14 rows high.
+The inverters fill 62.8% of it and the placer spreads them evenly. The gaps of ad_fill_1 between
+them are the only places where a Metal1 wire can run along a row, because the pins and rail
+straps of ad_inv_1 cover every Metal1 track inside the cell.
+
+3. Results
+==========
+
+The figures below come from ``make block`` on the commit that added this file, with 8 cores, and
+adroit/block.py reading its 6_final.def. The flow's DEF was the same with 1, 2 and 8 threads.
+
+The table below gives the instances.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Master
+     - Instances
+     - Area (um2)
+   * - ad_inv_1
+     - 300
+     - 1451.52
+   * - ad_tap
+     - 16
+     - 51.61
+   * - ad_fill_1
+     - 552
+     - 890.27
+
+The table below gives the areas. The utilisation counts every instance but the fillers.
+OpenROAD's ``report_design_area`` in the same run gave 1503 um2 and 63%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Value
+   * - die
+     - 60.48 by 60.48 um, 3657.83 um2
+   * - core
+     - 50.88 by 47.04 um, 2393.40 um2
+   * - cells but fillers
+     - 1503.13 um2
+   * - utilisation
+     - 62.8%
+
+The table below counts the Metal1 wires along a row by the cell's own track number, so that
+track 1 is beside VSS and track 7 beside VDD in rows of either orientation. ``make block`` fails
+if track 1 or track 7 carries no wire.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Metal1 track
+     - Wires
+   * - 1
+     - 4
+   * - 2
+     - 1
+   * - 3 to 5
+     - 0
+   * - 6
+     - 1
+   * - 7
+     - 1
+
+The detailed router ended with no violation, and the flow's antenna check found none. The worst
+setup slack against the virtual clock is 7.68 ns. The block step took 49.6 s of wall time, 44.2 s
+of user time and 10.8 s of system time.
+
+4. Sign-off
+===========
+
+signoff's routed check reads the block's database and GDS. In ``signoff run
+signoff/adroit.toml`` it passed all five of its items. The GDS holds ad_inv_1, ad_tap and
+ad_fill_1 as now drawn, the kit's KLayout deck with its latch-up rules found no violation, and
+the 600 transistors of the extracted layout match the netlist. The check does not judge the
+block's timing, antennas or density.
+
+5. Limits
+=========
+
+The block routes only a few Metal1 wires, and only one lies on track 7. It shows that a wire on
+track 1 or 7 keeps its spacing to a 0.27 um followpin, but it is thin evidence of how a dense
+block uses those tracks. Trial runs that placed the inverters more densely, one chain of 300 at
+densities of 0.7 and 0.9 and ten chains of 30 at 0.9, left track 7 bare, since the inverter
+leaves no Metal1 path through itself. The demonstrator, with its wider cells, is the fuller test.

@@ -1,0 +1,10 @@
+# ------------------------------------------------------------------------------
+# inv_chain.sdc    virtual clock around the inverter chains
+# ------------------------------------------------------------------------------
+
+current_design inv_chain
+
+# Each chain of 100 stages takes a few nanoseconds at tt.
+create_clock -name virtual -period 10
+set_input_delay  0 -clock virtual [all_inputs]
+set_output_delay 0 -clock virtual [all_outputs]

@@ -1,0 +1,8 @@
+# ------------------------------------------------------------------------------
+# make_tracks_no_metal5.tcl    Metal5 without tracks, a test case
+# ------------------------------------------------------------------------------
+
+make_tracks Metal1 -x_offset 0.24  -x_pitch 0.48  -y_offset 0.0   -y_pitch 0.42
+make_tracks Metal2 -x_offset 0.24  -x_pitch 0.48  -y_offset 0.0   -y_pitch 0.42
+make_tracks Metal3 -x_offset 0.24  -x_pitch 0.48  -y_offset 0.0   -y_pitch 0.42
+make_tracks Metal4 -x_offset 0.24  -x_pitch 0.48  -y_offset 0.0   -y_pitch 0.42

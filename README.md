@@ -27,6 +27,7 @@ The machine needs the tools below on PATH, and PDK_ROOT naming the folder that h
 | GNU make                   | the two commands below                                    |
 | ngspice 45                 | the characteriser and the tests, with the kit's OSDI models |
 | signoff                    | the project's sign-off and its extraction; it runs KLayout, Magic, Netgen and ngspice |
+| OpenROAD-flow-scripts      | the routed block, from FLOW_HOME, with openroad, yosys and klayout on PATH |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/adroit.toml` is signed off. While
 signoff/pending holds a row, the run ends in `SIGNOFF OPEN` and the library is not released.
@@ -37,7 +38,7 @@ The two commands below set up the package and run the main job, then the tests w
 
 | command      | does                                                                 |
 |--------------|----------------------------------------------------------------------|
-| `make`       | installs the package, then builds GDS, LEF, extracted netlists, Liberty, Verilog and datasheets under build/ |
+| `make`       | installs the package, then builds GDS, LEF, extracted netlists, Liberty, Verilog, datasheets and the routed block under build/ |
 | `make check` | the above, pytest, `signoff run signoff/adroit.toml`, then prints signoff/pending |
 
 `make` runs the steps below in order. Each prints its wall and CPU time.
@@ -49,11 +50,17 @@ The two commands below set up the package and run the main job, then the tests w
 | `make lib`      | build/lib/adroit_CORNER.lib at every corner of the limits file, and build/lib/peers for the kit cells at tt |
 | `make verilog`  | build/verilog/CELL.v, with delays from the committed tt Liberty           |
 | `make datasheet`| build/doc/datasheet/CELL.md from the committed Liberty                    |
+| `make platform` | build/flow, the flow's track, power grid and tap files and the block's netlist, as adroit/flow.py writes them |
+| `make block`    | build/block, the inverter chain placed and routed by OpenROAD-flow-scripts on the platform in flow/platform, and its summary |
 
 `make update` copies the built LEF and Liberty over the committed files and writes the Verilog
-models, the datasheets and doc/template.rst again. signoff's rebuilt check fails while a committed
-view differs from the one just built, beyond 1% for a Liberty figure. The locked limits file is
-kept as an equal copy of the specification's, which `signoff run` compares by itself.
+models, the datasheets, doc/template.rst and the generated files of flow/ again. signoff's
+rebuilt check fails while a committed view differs from the one just built, beyond 1% for a
+Liberty figure. The locked limits file is kept as an equal copy of the specification's, which
+`signoff run` compares by itself.
+
+`make block` fails if the flow fails or if no Metal1 wire of the block runs on track 1 or 7.
+doc/block.rst describes the platform, the design and its results.
 
 The characteriser runs ngspice on the netlists of `signoff extract`, with the kit's models loaded
 as signoff loads them, so that signoff's arcs check simulates the very circuit that the tables
@@ -69,6 +76,7 @@ runs them in folders under build/characterise.
 | lef/      | committed LEF abstracts and the site                              |
 | lib/      | committed Liberty, one file per corner                            |
 | verilog/  | Verilog models with delays from the tt Liberty                    |
-| doc/      | the template, the characterisation method, the datasheets, the design review table and the route of each cell |
+| flow/     | the OpenROAD-flow-scripts platform of the library and the design inv_chain |
+| doc/      | the template, the characterisation method, the datasheets, the routed block, the design review table and the route of each cell |
 | signoff/  | the sign-off configuration, the locked limits and the open list  |
 | tests/    | pytest, with own inputs in tests/cases                           |
