@@ -140,12 +140,16 @@ def core(block, site_height):
             max(row.x + row.sites * row.step for row in block.rows), max(row.y + site_height for row in block.rows))
 
 
-def figures(block, abstracts, site):
-    """Areas in um2 and the utilisation of the core by every instance but fillers."""
+def site_height_um(abstracts, site):
     if site not in abstracts:
         raise BlockError(f"no LEF gives the site {site}")
+    return abstracts[site][1]
+
+
+def figures(block, abstracts, site):
+    """Areas in um2 and the utilisation of the core by every instance but fillers."""
     scale = block.units
-    site_height = round(abstracts[site][1] * scale)
+    site_height = round(site_height_um(abstracts, site) * scale)
     x0, y0, x1, y1 = core(block, site_height)
     unknown = sorted(set(block.masters) - set(abstracts))
     if unknown:
@@ -202,9 +206,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         abstracts = sizes(args.lef)
-        if args.site not in abstracts:
-            raise BlockError(f"no LEF gives the site {args.site}")
-        block = read(args.def_file, abstracts[args.site][1])
+        block = read(args.def_file, site_height_um(abstracts, args.site))
         print(report(block, figures(block, abstracts, args.site)), end="")
         unused = missing_tracks(block)
         if unused:

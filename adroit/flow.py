@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from adroit.tech.rules import RuleError
-from adroit.tech.template import Template, down
+from adroit.tech.template import TRACK_PITCH, Template, down
 
 # ------------------------------------------------------------------------------
 # Platform choices, in nanometres
@@ -44,7 +44,7 @@ def um(value):
 
 def tracks(t):
     """Every routing layer on one grid: x at the Metal2 tracks, y at the Metal1 tracks."""
-    return {layer: (t.m2_offset, t.site_width, 0, t.m1_tracks[0]) for layer in ROUTING_LAYERS}
+    return {layer: (t.m2_offset, t.site_width, 0, TRACK_PITCH) for layer in ROUTING_LAYERS}
 
 
 def tap_distance(t):
@@ -264,7 +264,7 @@ def differences(platform, design_config, t):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m adroit.flow", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python -m adroit.flow")
     parser.add_argument("--out", required=True, help="folder that receives platform/ and designs/")
     args = parser.parse_args(argv)
     try:

@@ -81,8 +81,9 @@ straps of ad_inv_1 cover every Metal1 track inside the cell.
 3. Results
 ==========
 
-The figures below come from ``make block`` on the commit that added this file, with 8 cores, and
-adroit/block.py reading its 6_final.def. The flow's DEF was the same with 1, 2 and 8 threads.
+The figures below come from ``make block`` in a run of .ci/run on a fresh clone of the commit
+that added this file, on 8 cores, with adroit/block.py reading its 6_final.def. In trial runs the
+flow wrote the same DEF with 1, 2 and 8 threads.
 
 The table below gives the instances.
 
@@ -143,8 +144,8 @@ if track 1 or track 7 carries no wire.
      - 1
 
 The detailed router ended with no violation, and the flow's antenna check found none. The worst
-setup slack against the virtual clock is 7.68 ns. The block step took 49.6 s of wall time, 44.2 s
-of user time and 10.8 s of system time.
+setup slack against the virtual clock is 7.68 ns. The block step took 55.9 s of wall time, 49.3 s
+of user time and 11.7 s of system time.
 
 4. Sign-off
 ===========

@@ -43,7 +43,8 @@ The table below gives one row per finding of the design review. Severity is the 
      - The budget is kept in CPU minutes per step, under 100 in all, with 2 by 2 constraint tables
        and one short energy run per cell and activity.
      - CPU and wall time of each step, printed by CI, and the budget table filled from those figures
-     - exists for the step-1 steps, extraction and characterisation, the rest not built yet
+     - exists for the step-1 steps, extraction, characterisation and the block, the rest not built
+       yet
    * - R3
      - The kit's flow platform keeps its own tracks, followpin width and core margin, so no track of
        the row template lies on the router's grid.

@@ -87,3 +87,9 @@ def test_master_without_lef_fails(read):
 def test_lef_without_size_fails(cases):
     with pytest.raises(BlockError, match="adroit_site has no SIZE"):
         block.sizes([cases / "block" / "no_size.lef"])
+
+
+def test_lef_without_the_site_fails(cases, capsys):
+    lefs = [str(path) for path in LEFS if path.name != "adroit_site.lef"]
+    assert block.main([str(cases / "block" / "small.def"), "--lef", *lefs]) == 1
+    assert "no LEF gives the site adroit_site" in capsys.readouterr().err

@@ -42,7 +42,7 @@ def test_committed_files_are_the_generator_output(template, tmp_path):
     assert (DESIGN / "inv_chain.v").read_text() == (tmp_path / "designs" / "inv_chain" / "inv_chain.v").read_text()
 
 
-def test_tracks_by_hand(template):
+def test_tracks_by_hand():
     wanted = (240, 480, 0, 420)
     assert flow.read_tracks(PLATFORM / "make_tracks.tcl") == {layer: wanted for layer in flow.ROUTING_LAYERS}
 
