@@ -184,10 +184,16 @@ def option(line, name, path):
     return match.group(1)
 
 
+PDN_COMMANDS = {"add_global_connection", "global_connect", "set_voltage_domain", "define_pdn_grid",
+                "add_pdn_stripe", "add_pdn_ring", "add_pdn_connect"}
+
+
 def read_pdn(path):
-    """(followpin width, [(layer, width, pitch, offset)], rings) of a pdn.tcl."""
+    """([(layer, width)] of followpins, [(layer, width, pitch, offset)] of straps, rings) of a pdn.tcl."""
     followpins, stripes, rings = [], [], []
     for line in commands(path):
+        if line.split()[0] not in PDN_COMMANDS:
+            raise FlowError(f"{path}: unread line {line!r}")
         if line.startswith("add_pdn_ring"):
             rings.append(line)
         elif line.startswith("add_pdn_stripe"):
@@ -201,9 +207,9 @@ def read_pdn(path):
 
 
 def read_tap_distance(path):
-    lines = [line for line in commands(path) if line.startswith("tapcell")]
-    if len(lines) != 1:
-        raise FlowError(f"{path} holds {len(lines)} tapcell commands, not one")
+    lines = commands(path)
+    if len(lines) != 1 or lines[0].split()[0] != "tapcell":
+        raise FlowError(f"{path} holds {len(lines)} commands, not one tapcell")
     if option(lines[0], "tapcell_master", path) != TAP_MASTER:
         raise FlowError(f"{path}: the tap master is not {TAP_MASTER}")
     return nm(option(lines[0], "distance", path), path)

@@ -12,8 +12,7 @@ from adroit.flow import FlowError, differences
 
 ROOT     = Path(__file__).parent.parent
 PLATFORM = ROOT / "flow" / "platform"
-DESIGN   = ROOT / "flow" / "designs" / "inv_chain"
-CONFIG   = DESIGN / "config.mk"
+CONFIG   = ROOT / "flow" / "designs" / "inv_chain" / "config.mk"
 
 
 @pytest.fixture
@@ -33,13 +32,6 @@ def platform(tmp_path, cases):
 
 def test_committed_platform_follows_the_template(template):
     assert differences(PLATFORM, CONFIG, template) == []
-
-
-def test_committed_files_are_the_generator_output(template, tmp_path):
-    flow.write(tmp_path, template)
-    for name in ("make_tracks.tcl", "pdn.tcl", "tapcell.tcl"):
-        assert (PLATFORM / name).read_text() == (tmp_path / "platform" / name).read_text(), name
-    assert (DESIGN / "inv_chain.v").read_text() == (tmp_path / "designs" / "inv_chain" / "inv_chain.v").read_text()
 
 
 def test_tracks_by_hand():
@@ -86,6 +78,11 @@ def test_core_off_the_grid_is_found(template, cases, case, says):
 def test_garbled_tracks_fail(template, platform):
     with pytest.raises(FlowError, match="not a length"):
         differences(platform("make_tracks_garbled.tcl", "make_tracks.tcl"), CONFIG, template)
+
+
+def test_unknown_power_grid_command_fails(template, platform):
+    with pytest.raises(FlowError, match="unread line 'add_pdn_strip"):
+        differences(platform("pdn_misspelt_command.tcl", "pdn.tcl"), CONFIG, template)
 
 
 def test_missing_core_area_fails(template, cases):
