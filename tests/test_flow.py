@@ -85,6 +85,11 @@ def test_unknown_power_grid_command_fails(template, platform):
         differences(platform("pdn_misspelt_command.tcl", "pdn.tcl"), CONFIG, template)
 
 
+def test_second_tap_command_fails(template, platform):
+    with pytest.raises(FlowError, match="2 commands, not one tapcell"):
+        differences(platform("tapcell_with_cut_rows.tcl", "tapcell.tcl"), CONFIG, template)
+
+
 def test_missing_core_area_fails(template, cases):
     with pytest.raises(FlowError, match="no CORE_AREA"):
         differences(PLATFORM, cases / "flow" / "config_no_core_area.mk", template)
