@@ -119,6 +119,8 @@ def read(path, site_height_um):
         for x1, y1, x2, y2 in re.findall(r"(?:ROUTED|NEW) Metal1 \( (\S+) (\S+)(?: \S+)? \) \( (\S+) (\S+)", net):
             if y2 != "*" or x2 == "*":
                 continue
+            if not re.fullmatch(r"-?\d+", y1):
+                raise BlockError(f"{path}: unread Metal1 wire at y {y1!r}")
             y = int(y1)
             row = next((row for row in rows if row.y <= y < row.y + site_height), None)
             offset = y - row.y if row else -1

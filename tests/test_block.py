@@ -73,6 +73,7 @@ def test_utilisation_by_hand(read):
     ("row_two_high.def",   "unread row"),
     ("no_nets.def",        "no NETS section"),
     ("absent.def",         "missing"),
+    ("garbled_wire.def",   "unread Metal1 wire at y '42O'"),
 ])
 def test_unreadable_block_fails(read, name, says):
     with pytest.raises(BlockError, match=says):
