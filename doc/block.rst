@@ -59,8 +59,9 @@ LU.a and LU.b of 20 um, less half a row, rounded down to whole sites.
 The library has no buffer and no tie cell yet. OpenROAD's resizer stops without a buffer, so the
 platform leaves out timing-driven placement, port buffering, tie insertion, repair after global
 routing and repair after the clock tree. flow/platform/unbuffered.tcl replaces
-``repair_design`` and ``clock_tree_synthesis`` by a line in the log. Its clock tree stand-in
-refuses any clock with a source pin, so a clocked block fails rather than go without a tree.
+``repair_design`` and ``clock_tree_synthesis`` by stand-ins that pass only a block needing
+neither. The repair stand-in refuses any slew or capacitance violation after placement, and the
+clock tree stand-in refuses any clock with a source pin.
 These steps return with ad_buf_2, ad_tiehi and ad_tielo, whose rows are on the pending list.
 The flow's antenna check runs. The library has no antenna diode, so a violation could not be
 repaired.

@@ -219,10 +219,11 @@ section 1.
        ends at floorplan, placement or clock tree synthesis and no block is routed.
      - high, as no block could be routed before ad_buf_2
      - The platform leaves out the steps that buffer or tie, and flow/platform/unbuffered.tcl
-       replaces repair_design and clock_tree_synthesis by a line in the log. The clock tree
-       stand-in refuses a clock with a source pin. The steps return with ad_buf_2, ad_tiehi and
-       ad_tielo.
-     - tests/test_unbuffered.py, which runs the stand-in on a virtual and on a real clock
+       replaces repair_design and clock_tree_synthesis by stand-ins. The repair stand-in refuses
+       a slew or capacitance violation, and the clock tree stand-in a clock with a source pin.
+       The steps return with ad_buf_2, ad_tiehi and ad_tielo.
+     - tests/test_unbuffered.py, which runs the stand-ins on a clean net, an overloaded net, a
+       virtual clock and a real clock
      - exists
    * - B2
      - Every Metal1 track inside ad_inv_1 is covered by its pins or rail straps, so the router puts

@@ -3,10 +3,15 @@
 # ------------------------------------------------------------------------------
 
 # The library has no buffer until ad_buf_2, and repair_design and
-# clock_tree_synthesis stop without one. Each is replaced by a line in the log,
-# so that the flow goes on; a block that needs either must wait for ad_buf_2.
+# clock_tree_synthesis stop without one. Each stand-in passes only a block that
+# needs no repair or no tree, and refuses any other.
 proc repair_design_helper { } {
-  puts "adroit: repair_design not run, the library has no buffer"
+  set slews [sta::max_slew_violation_count]
+  set loads [sta::max_capacitance_violation_count]
+  if { $slews + $loads > 0 } {
+    error "adroit: $slews slew and $loads capacitance violations need repair, and the library has no buffer"
+  }
+  puts "adroit: repair_design not run, no slew or capacitance violation and no buffer"
 }
 
 proc clock_tree_synthesis { args } {

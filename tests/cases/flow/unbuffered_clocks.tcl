@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# unbuffered_clocks.tcl    clock tree stand-in on virtual and real clocks
+# unbuffered_clocks.tcl    stand-ins for the repair and the clock tree
 # ------------------------------------------------------------------------------
 
 set home $::env(ADROIT_HOME)
@@ -17,6 +17,16 @@ source $home/flow/platform/unbuffered.tcl
 # virtual clock only
 create_clock -name virtual -period 10
 clock_tree_synthesis
+
+# repair with and without a load over max_capacitance
+# STA leaves a clock network's load unchecked, so this comes before the real clock.
+repair_design_helper
+set_load 1 [get_ports y]
+if { [catch { repair_design_helper } message] } {
+  puts "refused: $message"
+} else {
+  puts "repair passed an overload"
+}
 
 # a clock on a port
 create_clock -name real -period 10 [get_ports clk]
