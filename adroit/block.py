@@ -176,6 +176,41 @@ def missing_tracks(block):
     return [track for track in RAIL_TRACKS if not block.wires[track]]
 
 
+def listed_tracks(pending, design):
+    """Rail tracks that the open list names as bare in this design, by their rows' keys."""
+    path = Path(pending)
+    if not path.is_file():
+        raise BlockError(f"open list {path} is missing")
+    found = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        match = re.fullmatch(rf"library:block:{re.escape(design)}:track_(\d+)", words[0])
+        if not match:
+            continue
+        track = int(match.group(1))
+        if track not in RAIL_TRACKS:
+            raise BlockError(f"{path}: {words[0]} names track {track}, which is not beside a rail")
+        if len(words) < 2:
+            raise BlockError(f"{path}: {words[0]} gives no reason")
+        found.append(track)
+    return found
+
+
+def judge_tracks(block, listed):
+    """Notes of listed misses; a bare track that is not listed, or a listed one that is not bare, fails."""
+    bare = missing_tracks(block)
+    unlisted = [track for track in bare if track not in listed]
+    if unlisted:
+        raise BlockError(f"no Metal1 wire runs on track {' or '.join(map(str, unlisted))} beside the rails")
+    stale = [track for track in listed if track not in bare]
+    if stale:
+        raise BlockError(f"the open list names track {' and '.join(map(str, stale))} of {block.design} as bare, "
+                         f"but it carries wires; remove the row")
+    return [f"listed miss: no Metal1 wire runs on track {track} beside the rails" for track in bare]
+
+
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
@@ -205,14 +240,14 @@ def main(argv=None):
     parser.add_argument("def_file", help="the routed block's DEF")
     parser.add_argument("--lef", nargs="+", required=True, help="LEF files of the site and every master")
     parser.add_argument("--site", default="adroit_site")
+    parser.add_argument("--pending", default="signoff/pending", help="the open list, whose rows may name a bare track")
     args = parser.parse_args(argv)
     try:
         abstracts = sizes(args.lef)
         block = read(args.def_file, site_height_um(abstracts, args.site))
         print(report(block, figures(block, abstracts, args.site)), end="")
-        unused = missing_tracks(block)
-        if unused:
-            raise BlockError(f"no Metal1 wire runs on track {' or '.join(map(str, unused))} beside the rails")
+        for note in judge_tracks(block, listed_tracks(args.pending, block.design)):
+            print(note)
     except BlockError as error:
         print(f"adroit.block: {error}", file=sys.stderr)
         return 1

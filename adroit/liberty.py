@@ -13,8 +13,11 @@ TIME        = 1e-9         # time_unit 1ns
 CAPACITANCE = 1e-12        # capacitive_load_unit 1pf
 ENERGY      = 1e-12        # internal power tables, capacitance unit times volts squared
 LEAKAGE     = 1e-12        # leakage_power_unit 1pW
-DELAY_TEMPLATE  = "delay_template_5x5"
-ENERGY_TEMPLATE = "energy_template_5x5"
+DELAY_TEMPLATE      = "delay_template_5x5"
+ENERGY_TEMPLATE     = "energy_template_5x5"
+CONSTRAINT_TEMPLATE = "constraint_template_2x2"
+PULSE_TEMPLATE      = "pulse_template_2"
+PASSIVE_TEMPLATE    = "passive_energy_template_5"
 
 
 class LibertyError(CharacteriseError):
@@ -34,11 +37,31 @@ class OutputPin:
 
 
 @dataclass
+class Constraint:
+    kind:        str       # Liberty timing_type, such as setup_falling
+    related:     str
+    data_slews:  tuple     # index_1, constrained pin
+    clock_slews: tuple     # index_2, related pin
+    rise:        list      # seconds, rows by data slew
+    fall:        list
+
+
+@dataclass
+class Pulse:
+    clock_slews: tuple
+    high:        list      # seconds, least high pulse by clock slew
+
+
+@dataclass
 class InputPin:
     name:             str
     rise_capacitance: float
     fall_capacitance: float
     max_transition:   float
+    clock:            bool = False
+    constraints:      list = field(default_factory=list)     # Constraint
+    pulse:            Pulse = None
+    powers:           list = field(default_factory=list)     # characterise.sequential.PinPower
 
 
 @dataclass
@@ -49,23 +72,30 @@ class Cell:
     outputs:  list = field(default_factory=list)
     leakage:  dict = field(default_factory=dict)             # when: watts
     physical: str = ""                                       # filler or tap for cells with no logic
+    latch:    dict = None                                    # enable and data_in of a latch
 
 
 def _numbers(values, scale):
     return ", ".join(f"{value / scale:.6g}" for value in values)
 
 
-def _table(kind, template, slews, loads, rows, scale, indent):
+def _table(kind, template, slews, loads, rows, scale, indent, second=CAPACITANCE):
     pad = " " * indent
     lines = [f"{pad}{kind} ({template}) {{",
              f'{pad}  index_1 ("{_numbers(slews, TIME)}");',
-             f'{pad}  index_2 ("{_numbers(loads, CAPACITANCE)}");',
+             f'{pad}  index_2 ("{_numbers(loads, second)}");',
              f"{pad}  values ( \\"]
     for number, row in enumerate(rows):
         end = ", \\" if number < len(rows) - 1 else " \\"
         lines.append(f'{pad}    "{_numbers(row, scale)}"{end}')
     lines += [f"{pad}  );", f"{pad}}}"]
     return lines
+
+
+def _row(kind, template, slews, values, scale, indent):
+    pad = " " * indent
+    return [f"{pad}{kind} ({template}) {{", f'{pad}  index_1 ("{_numbers(slews, TIME)}");',
+            f'{pad}  values ("{_numbers(values, scale)}");', f"{pad}}}"]
 
 
 def _header(name, corner, generator):
@@ -108,6 +138,16 @@ def _header(name, corner, generator):
               f"  power_lut_template ({ENERGY_TEMPLATE}) {{",
               "    variable_1 : input_transition_time;",
               "    variable_2 : total_output_net_capacitance;",
+              "  }",
+              f"  power_lut_template ({PASSIVE_TEMPLATE}) {{",
+              "    variable_1 : input_transition_time;",
+              "  }",
+              f"  lu_table_template ({CONSTRAINT_TEMPLATE}) {{",
+              "    variable_1 : constrained_pin_transition;",
+              "    variable_2 : related_pin_transition;",
+              "  }",
+              f"  lu_table_template ({PULSE_TEMPLATE}) {{",
+              "    variable_1 : related_pin_transition;",
               "  }"]
     return lines
 
@@ -128,18 +168,37 @@ def _cell(cell, slews, loads):
         lines.append("    cell_leakage_power : 0;")
     for pin in cell.inputs:
         mean = (pin.rise_capacitance + pin.fall_capacitance) / 2
-        lines += [f"    pin ({pin.name}) {{", '      direction : "input";',
-                  f"      capacitance : {mean / CAPACITANCE:.6g};",
+        lines += [f"    pin ({pin.name}) {{", '      direction : "input";']
+        if pin.clock:
+            lines.append("      clock : true;")
+        lines += [f"      capacitance : {mean / CAPACITANCE:.6g};",
                   f"      rise_capacitance : {pin.rise_capacitance / CAPACITANCE:.6g};",
                   f"      fall_capacitance : {pin.fall_capacitance / CAPACITANCE:.6g};",
-                  f"      max_transition : {pin.max_transition / TIME:.6g};", "    }"]
+                  f"      max_transition : {pin.max_transition / TIME:.6g};"]
+        for constraint in pin.constraints:
+            lines += ["      timing () {", f'        related_pin : "{constraint.related}";',
+                      f"        timing_type : {constraint.kind};"]
+            for kind, rows in (("rise_constraint", constraint.rise), ("fall_constraint", constraint.fall)):
+                lines += _table(kind, CONSTRAINT_TEMPLATE, constraint.data_slews, constraint.clock_slews,
+                                rows, TIME, 8, TIME)
+            lines.append("      }")
+        if pin.pulse:
+            lines += ["      timing () {", f'        related_pin : "{pin.name}";', "        timing_type : min_pulse_width;"]
+            lines += _row("rise_constraint", PULSE_TEMPLATE, pin.pulse.clock_slews, pin.pulse.high, TIME, 8)
+            lines.append("      }")
+        for power in pin.powers:
+            lines += ["      internal_power () {", f'        when : "{power.when}";']
+            lines += _row("rise_power", PASSIVE_TEMPLATE, slews, power.rise, ENERGY, 8)
+            lines += _row("fall_power", PASSIVE_TEMPLATE, slews, power.fall, ENERGY, 8)
+            lines.append("      }")
+        lines.append("    }")
     for pin in cell.outputs:
         lines += [f"    pin ({pin.name}) {{", '      direction : "output";',
                   f'      function : "{pin.function}";',
                   f"      max_capacitance : {pin.max_capacitance / CAPACITANCE:.6g};"]
         for result in pin.arcs:
             lines += ["      timing () {", f'        related_pin : "{result.arc.related}";',
-                      f"        timing_sense : {result.arc.sense};", "        timing_type : combinational;"]
+                      f"        timing_sense : {result.arc.sense};", f"        timing_type : {result.kind};"]
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 lines += _table(kind, DELAY_TEMPLATE, slews, loads, result.tables[kind], TIME, 8)
             lines.append("      }")
@@ -149,6 +208,9 @@ def _cell(cell, slews, loads):
                 lines += _table(kind, ENERGY_TEMPLATE, slews, loads, result.tables[kind], ENERGY, 8)
             lines.append("      }")
         lines.append("    }")
+    if cell.latch:
+        lines += ["    latch (IQ, IQN) {", f'      enable : "{cell.latch["enable"]}";',
+                  f'      data_in : "{cell.latch["data_in"]}";', "    }"]
     lines.append("  }")
     return lines
 

@@ -11,6 +11,7 @@ from adroit.cells import logic_cells
 from adroit.characterise import CharacteriseError, logic
 from adroit.characterise.cell import SUPPLIES
 from adroit.characterise.grid import STATED_LOAD, STATED_SLEW
+from adroit.characterise.sequential import worst
 from adroit.lef import pin_directions
 
 TYPICAL   = "lib/adroit_tt_1p20V_25C.lib"
@@ -21,6 +22,23 @@ def stated(table):
     """A table's value, in ns, at the stated slew and load indices."""
     first, second, rows = table
     return rows[STATED_SLEW][STATED_LOAD], first[STATED_SLEW], second[STATED_LOAD]
+
+
+def limits(pin, port):
+    """$setuphold of a data pin, each limit the worse of its two data edges at the first slews."""
+    found = {}
+    for timing in pin.all("timing"):
+        kind = timing.attributes.get("timing_type", "")
+        if kind in ("setup_falling", "hold_falling"):
+            found[kind] = (timing.get("related_pin"), worst([timing.table("rise_constraint")[2][0][0],
+                                                             timing.table("fall_constraint")[2][0][0]]))
+    if not found:
+        return []
+    if set(found) != {"setup_falling", "hold_falling"} or found["setup_falling"][0] != found["hold_falling"][0]:
+        raise CharacteriseError(f"pin {port} needs a setup and a hold to the same falling enable")
+    related = found["setup_falling"][0]
+    return [f"        $setuphold(negedge {related}, {port}, {found['setup_falling'][1]:.3f}, "
+            f"{found['hold_falling'][1]:.3f});"]
 
 
 def model(name, library, source):
@@ -38,12 +56,19 @@ def model(name, library, source):
              f"module {name} ({', '.join(signals)});"]
     for port in signals:
         lines.append(f"    {directions[port].lower():<6} {port};")
-    assigns, paths, point = [], [], None
+    latches = group.all("latch")
+    assigns, paths, checks, point = [], [], [], None
     for port in signals:
         if directions[port] != "OUTPUT":
             continue
         pin = group.named("pin", port)
-        assigns.append(f"    assign {port} = {logic.verilog(logic.parse(pin.get('function')))};")
+        function = pin.get("function")
+        if latches and function == "IQ":
+            enable, data = latches[0].get("enable"), latches[0].get("data_in")
+            assigns += ["    reg IQ;", "", "    always @(*)", f"        if ({enable}) IQ = {data};", "",
+                        f"    assign {port} = IQ;"]
+        else:
+            assigns.append(f"    assign {port} = {logic.verilog(logic.parse(function))};")
         for timing in pin.all("timing"):
             related = timing.get("related_pin")
             rise, slew, load = stated(timing.table("cell_rise"))
@@ -51,14 +76,21 @@ def model(name, library, source):
             if point not in (None, (slew, load)):
                 raise CharacteriseError(f"{name}: tables of {port} differ in their indices")
             point = (slew, load)
-            paths.append(f"        ({related} => {port}) = ({rise:.3f}, {fall:.3f});")
+            if timing.attributes.get("timing_type") == "rising_edge":
+                data = latches[0].get("data_in") if latches else ""
+                paths.append(f"        (posedge {related} => ({port} +: {data})) = ({rise:.3f}, {fall:.3f});")
+            else:
+                paths.append(f"        ({related} => {port}) = ({rise:.3f}, {fall:.3f});")
     if not assigns:
         raise CharacteriseError(f"{name} has no output in {source}")
+    for port in signals:
+        if directions[port] == "INPUT" and latches:
+            checks += limits(group.named("pin", port), port)
     lines += [""] + assigns
     if paths:
         lines += ["",
                   f"    // delays at input slew {point[0]:g} ns and load {point[1]:g} pF",
-                  "    specify"] + paths + ["    endspecify"]
+                  "    specify"] + paths + checks + ["    endspecify"]
     lines += ["endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 

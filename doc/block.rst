@@ -6,9 +6,9 @@
 inv_chain
 =========
 
-inv_chain is the first block placed and routed on adroit_site. It holds only ad_inv_1, ad_tap
-and ad_fill_1, and shows that the site, rows, taps, tracks and power grid of the row template
-serve OpenROAD-flow-scripts before any flip-flop is drawn. ``make block`` runs it into
+inv_chain is the first block placed and routed on adroit_site. It holds ad_inv_1, ad_dlhq_1,
+ad_tap and ad_fill_1, and shows that the site, rows, taps, tracks and power grid of the row
+template serve OpenROAD-flow-scripts before any flip-flop is drawn. ``make block`` runs it into
 build/block, and signoff's routed check judges its 6_final.odb and 6_final.gds.
 
 1. Platform
@@ -69,15 +69,18 @@ repaired.
 2. Design
 =========
 
-The design is three chains of 100 ad_inv_1, written by adroit/flow.py to
-flow/designs/inv_chain/inv_chain.v and given to the flow as its synthesised netlist. Chain n
-runs from input an to output yn. A virtual clock of 10 ns times the chains at tt.
+The design is three chains of 100 ad_inv_1, each ending in an ad_dlhq_1, written by
+adroit/flow.py to flow/designs/inv_chain/inv_chain.v and given to the flow as its synthesised
+netlist. Chain n runs from input an through its latch to output yn, and the input gate drives the
+GATE of all three latches. signoff's routed check needs every row cell placed in the block, so
+each new cell joins it. A virtual clock of 10 ns times the chains at tt. The SDC declares no
+clock on gate, so the latches' setup and hold are not timed.
 
 The core starts at (4.80, 6.72) um, a whole number of sites and rows from the die's origin, so
 that every track of every row lies on the router's grid. It is 106 sites wide and 14 rows high.
-The inverters fill 62.8% of it and the placer spreads them evenly. The gaps of ad_fill_1 between
-them are the only places where a Metal1 wire can run along a row, because the pins and rail
-straps of ad_inv_1 cover every Metal1 track inside the cell.
+The cells fill 65.2% of it and the placer spreads them at a density of 0.70. The gaps of
+ad_fill_1 between them are where the router runs a Metal1 wire along a row, because the pins and
+rail straps of ad_inv_1 cover every Metal1 track inside that cell.
 
 3. Results
 ==========

@@ -21,4 +21,5 @@ cell       route       lclayout
 ad_inv_1   klayout.db  not tried
 ad_tap     klayout.db  not tried
 ad_fill_1  klayout.db  not tried
+ad_dlhq_1  klayout.db  not tried
 =========  ==========  =================

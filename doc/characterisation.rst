@@ -70,11 +70,73 @@ Their sum per cycle is what a power tool bills, and it is what signoff's arcs ch
 
 An output must settle within 2% of its rail by the end of each edge's window, or the run fails.
 
-4. Runs
+4. Latches
+==========
+
+A latch is described by its enable, data and output pins and by its storage net, whose level is
+a function of the output. adroit/characterise/sequential.py measures the figures in the table
+below. Each run starts with the enable high, so the DC operating point holds the first data value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Run
+   * - data to output
+     - The arc of section 3 with the enable held high, as a ``combinational`` and
+       ``positive_unate`` arc.
+   * - enable to output
+     - The enable falls, the data takes the other value, and the enable rises at the table's slew.
+       The output's delay, slew and energy are measured from that rise, once for each data value.
+       The arc is ``rising_edge`` and ``non_unate``.
+   * - setup and hold
+     - The data moves before (setup) or after (hold) the enable falls. Tables are 2 by 2, with
+       the data slew as ``index_1`` and the enable slew as ``index_2``, both 0.06 and 1.5 ns.
+       ``rise_constraint`` is for rising data and ``fall_constraint`` for falling data.
+   * - minimum pulse width
+     - The data changes while the enable is low, then the enable rises and falls after a given
+       width between its 50% points. Below a whole edge the pulse is a clipped triangle whose peak
+       stays above half swing. It is written as a ``min_pulse_width`` timing group of the enable
+       with a ``rise_constraint`` by enable slew.
+   * - pin energy
+     - Each input moves and returns while the output holds, in each state that allows it. The
+       enable moves with the data equal to the stored value, and the data moves with the enable
+       low. Each is written as ``internal_power`` with its ``when`` condition, by input slew.
+   * - pin capacitance
+     - The greatest charge over VDD of those runs and of the data to output arc.
+   * - leakage
+     - One copy of the cell for each of the six states of data, enable and stored value, with
+       ``.nodeset`` on the storage net, solved in one DC operating point. A state whose output does
+       not settle within 10% of its level fails.
+
+Setup, hold and pulse width come from a bisection of 12 steps between a value that must fail and
+one that must pass. The bracket is 2.5 ns wide plus the two edges, so the last step is under
+1.5 ps and the written value is the passing end. A point passes when all three of these hold.
+
+- The output ends within 10% of the rail it is due at.
+- A due change of the output comes no more than 10% later than its settled delay, taken at the
+  passing end of the bracket. For setup the delay runs from the data edge, since the output
+  follows the data while the latch is open. For a pulse it runs from the enable's rise.
+- An output that must hold never moves half its swing from its level, and an output that changed
+  never turns back past half swing.
+
+A bracket whose failing end passes, or whose passing end fails, stops the characterisation. A
+single setup or hold figure, in the datasheet or the Verilog ``$setuphold``, is the worse of the
+rising and falling data.
+
+The datasheet's energy per enable cycle is the enable's ``rise_power`` plus ``fall_power`` with
+the data held, plus its ``rise_capacitance`` times VDD\ :sup:`2`, which is what the enable's driver
+takes from its own supply to charge the pin.
+
+5. Runs
 =======
 
 One ngspice process, on one thread, runs each cell, corner and arc, and sweeps the grid and the
-side states inside one run. Leakage is one more process per cell and corner. A pool of one worker
-per core runs the processes, each in its own folder under build/characterise, which is emptied
-before the run. An ngspice error, a missing or unreadable waveform, or an edge that does not
-cross a threshold stops the characterisation with the cell, arc and grid point named.
+side states inside one run. Leakage is one more process per cell and corner. A latch's setup,
+hold and pulse width searches each take one process per bisection step, which runs every table
+entry and data edge of that step. A pool of one worker per core runs the processes, each in its
+own folder under build/characterise, which is emptied before the run. An ngspice error, a missing
+or unreadable waveform, or an edge that does not cross a threshold stops the characterisation
+with the cell, arc and grid point named. ``make lib`` prints the ngspice processor time that each
+cell took over all corners.

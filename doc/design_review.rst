@@ -9,8 +9,9 @@ Design review
 This is the project's own table of the faults found in the plan before design work began, and of
 those that the project's tests found in its own code since. It follows findings R1 to R9 of Design
 review of the adroit-clock architecture, the three cases S1 to S3 of a second review of the plan,
-the cases C1 to C4 of the characteriser and the cases B1 and B2 of the first routed block. Each row gives the failing case, its severity, the
-fix, and the test or run that covers it, with whether that test or run exists now.
+the cases C1 to C4 of the characteriser, the cases B1 and B2 of the first routed block and the
+cases L1 to L4 of the latch. Each row gives the failing case, its severity, the fix, and the test
+or run that covers it, with whether that test or run exists now.
 
 1. Findings R1 to R9
 ====================
@@ -43,8 +44,8 @@ The table below gives one row per finding of the design review. Severity is the 
      - The budget is kept in CPU minutes per step, under 100 in all, with 2 by 2 constraint tables
        and one short energy run per cell and activity.
      - CPU and wall time of each step, printed by CI, and the budget table filled from those figures
-     - exists for the step-1 steps, extraction, characterisation and the block, the rest not built
-       yet
+     - exists for the step-1 steps, extraction, characterisation, with the ngspice processor time of
+       each cell, and the block, the rest not built yet
    * - R3
      - The kit's flow platform keeps its own tracks, followpin width and core margin, so no track of
        the row template lies on the router's grid.
@@ -53,7 +54,8 @@ The table below gives one row per finding of the design review. Severity is the 
      - tests/test_flow.py, which compares the committed track, power grid and tap files and the
        block's core origin with the template and fails a track one pitch off, and signoff routed on
        inv_chain, whose Metal1 wires use tracks 1 and 7 (doc/block.rst)
-     - exists
+     - exists for the unit test and for track 1; track 7 carries no wire since the latches joined
+       the block, open under L3
    * - R4
      - A Metal2 power strap on a site edge blocks two Metal2 columns, so an ad_inv_1 placed under it
        loses its only access to A.
@@ -78,7 +80,8 @@ The table below gives one row per finding of the design review. Severity is the 
        swing.
      - a unit test of the pass criterion on a recorded runt waveform in tests/cases, and signoff arcs
        on ad_icg_1
-     - not built yet
+     - exists for the pass rule, in tests/test_constraints.py with the runt of
+       tests/cases/constraint_runt_40pct.txt; ad_icg_1 not built yet
    * - R7
      - A flip-flop that powers up with Q unlike the pattern's first D adds one capture to the energy
        window, and the logic check tries only one power-up state.
@@ -140,7 +143,8 @@ the cases in the form of section 1, with the pending row under Status.
        D changed in the opposite phase, and written to Liberty as min_pulse_width.
      - signoff arcs, which simulates each pulse width in Liberty at one grid point and 30% short
        of it
-     - not built yet, row library:characterise:min_pulse_width
+     - exists for ad_dlhq_1, whose GATE high width signoff arcs judges at tt and ss; the other
+       sequential cells not built yet, row library:characterise:min_pulse_width
    * - S3
      - Liberty gives ad_dfflb_1 one CLK power from a single side state, although an edge with D
        unlike Q also switches the internal clock and the master, so a power tool bills idle and
@@ -234,9 +238,66 @@ section 1.
      - The chain is placed evenly over a core that it fills to 62.8%. ``make block`` fails if
        track 1 or 7 carries no Metal1 wire. The block has 4 wires on track 1 and 1 on track 7.
      - adroit/block.py in ``make block``, with tests/test_block.py
-     - exists, with a thin margin on track 7
+     - exists; track 7 has been bare since the latches joined the block, open under L3
 
-5. Status words
+5. Findings while building the latch
+====================================
+
+signoff's arcs check, the first routed block with latches and the datasheet's aims found the
+cases below in the first version of the latch, its characterisation and its block. Each was fixed
+in the same issue but L3, which stays open. The table gives them in the form of section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - The minimum GATE pulse was searched with rising data only. signoff arcs stored falling data
+       and found the latch still failing 5% above the written width, at tt and at ss.
+     - high, as timing analysis would pass a pulse that loses a falling D
+     - Both data edges are searched at each enable slew, and the greater width is written.
+     - signoff arcs, pulse items of ad_dlhq_1 at tt and ss
+     - exists
+   * - L2
+     - At ss the D pin's energy window opened 0.3 ns after the enable fell, while the latch's inner
+       clock inverters still drew about 4 uA. The standing current taken at the window's start was
+       wrong, and D's rise plus fall energy came out at -2.06 fJ where signoff measured 0.03 fJ.
+     - medium, as only the power figures were wrong
+     - Set-up edges are given 1 ns before a measured edge, and an energy window whose start or end
+       still carries over 0.1 uA from VDD fails the run.
+     - signoff arcs, energy items of ad_dlhq_1 at tt and ss, and tests/test_constraints.py on the
+       limit of 0.1 uA
+     - exists
+   * - L3
+     - With the three latches added to inv_chain, the router ran no Metal1 wire on track 7 at the
+       density of 0.62, and ``make block`` failed its own check of case B2. With the latch as now
+       drawn, trial runs at densities from 0.58 to 0.80, and with three global routing layer
+       settings, never put wires on both tracks 1 and 7.
+     - medium, as R3's clearance beside VDD goes unseen in a routed block
+     - None found yet. The density is 0.70, which puts one wire on track 1. ``make block`` passes a
+       bare rail track only while a row of signoff/pending names it, and fails on a listed track
+       that carries wires.
+     - adroit/block.py in ``make block``, with tests/test_block.py, and the row
+       library:block:inv_chain:track_7
+     - open
+   * - L4
+     - The first layout of ad_dlhq_1 ran G and GN side by side across the cell, with 5.1 fF of
+       wiring on the two nets and 1.1 fF between them. Its energy per GATE cycle was 74% of
+       sg13g2_dlhq_1's and its GATE capacitance 1.66 fF, both past the aims of 60% and 1.4 fF.
+     - medium, as the cell worked but missed the purpose of the library
+     - The clock inverters sit beside the split gates, G and GN reach them from opposite sides,
+       and the GATE pin lands on its poly contact. The cell stays 12 sites wide.
+     - the aims table of doc/datasheet/ad_dlhq_1.md, and tests/test_latch_energy.py, which compares
+       that energy with the switched capacitance of the extracted netlist by hand
+     - exists
+
+6. Status words
 ===============
 
 The Status columns use the words below.
@@ -252,3 +313,5 @@ The Status columns use the words below.
    * - not built yet
      - The test or run, or the part it covers, is not in the repository yet. It arrives with the
        issue that builds that part.
+   * - open
+     - The case still fails, and a row of signoff/pending names it.

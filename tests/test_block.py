@@ -2,6 +2,7 @@
 # test_block.py    routed block figures read from DEF
 # ------------------------------------------------------------------------------
 
+import re
 from collections import Counter
 from pathlib import Path
 
@@ -35,14 +36,39 @@ def test_rail_tracks_missing_in_either_order():
     assert block.missing_tracks(_wires({1: 1, 7: 1})) == []
 
 
+def run(cases, name, pending):
+    return block.main([str(cases / "block" / name), "--lef", *map(str, LEFS),
+                       "--pending", str(cases / "block" / pending)])
+
+
 def test_block_without_track_7_fails(cases, capsys):
-    assert block.main([str(cases / "block" / "no_track_7.def"), "--lef", *map(str, LEFS)]) == 1
+    assert run(cases, "no_track_7.def", "pending_none") == 1
     assert "track 7" in capsys.readouterr().err
 
 
 def test_block_with_both_rail_tracks_passes(cases, capsys):
-    assert block.main([str(cases / "block" / "small.def"), "--lef", *map(str, LEFS)]) == 0
+    assert run(cases, "small.def", "pending_none") == 0
     assert "utilisation                    40.0 %" in capsys.readouterr().out
+
+
+def test_bare_track_listed_in_the_open_list_is_a_listed_miss(cases, capsys):
+    assert run(cases, "no_track_7.def", "pending_track_7") == 0
+    assert "listed miss: no Metal1 wire runs on track 7" in capsys.readouterr().out
+
+
+def test_listed_track_that_carries_wires_fails(cases, capsys):
+    assert run(cases, "small.def", "pending_track_7") == 1
+    assert "names track 7 of small as bare, but it carries wires" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("pending, says", [
+    ("pending_track_3",   "names track 3, which is not beside a rail"),
+    ("pending_no_reason", "gives no reason"),
+    ("pending_absent",    "open list .* is missing"),
+])
+def test_unreadable_open_list_fails(cases, capsys, pending, says):
+    assert run(cases, "no_track_7.def", pending) == 1
+    assert re.search(says, capsys.readouterr().err)
 
 
 def _wires(counts):
@@ -92,5 +118,6 @@ def test_lef_without_size_fails(cases):
 
 def test_lef_without_the_site_fails(cases, capsys):
     lefs = [str(path) for path in LEFS if path.name != "adroit_site.lef"]
-    assert block.main([str(cases / "block" / "small.def"), "--lef", *lefs]) == 1
+    assert block.main([str(cases / "block" / "small.def"), "--lef", *lefs,
+                       "--pending", str(cases / "block" / "pending_none")]) == 1
     assert "no LEF gives the site adroit_site" in capsys.readouterr().err

@@ -144,3 +144,41 @@ def test_rail_segment(layout, template):
     rails = db.Region(db.Box(0, -half, 1440, half)) + db.Region(db.Box(0, 3360 - half, 1440, 3360 + half))
     assert (region(cell, template, "Metal1") ^ rails).is_empty()
     assert region(cell, template, "prBoundary.boundary").bbox() == db.Box(0, 0, 3 * 480, 3360)
+
+
+# ------------------------------------------------------------------------------
+# Stepped widths, diffusion lengths and endcaps
+# ------------------------------------------------------------------------------
+
+def test_stack_steps_before_the_wide_gate(layout, template):
+    layout, top = layout
+    cell = place(layout, top, "mos_stack", {"w": "0.3u", "ng": "2", "contacts": "1*1", "anchor": "bottom",
+                                            "widths": "0.3u,0.74u"})
+    # gates at 340 and 850, the step Act.c before the wide gate
+    step = 850 - 230
+    activ = db.Region(db.Box(0, 0, 850, 300)) + db.Region(db.Box(step, 0, 1320, 740))
+    assert (region(cell, template, "Activ") ^ activ).is_empty()
+    gates = sorted(region(cell, template, "GatPoly").each(), key=lambda gate: gate.bbox().left)
+    assert [gate.bbox().top for gate in gates] == [300 + 180, 740 + 180]
+    # the shared diffusion holds only the contacts that fit the narrow gate
+    shared = [c for c in region(cell, template, "Cont").each() if c.bbox().left > 470 and c.bbox().right < 850]
+    assert len(shared) == 1
+
+
+def test_stack_lengths(template):
+    plan = stack_plan(template, 300, 130, 2, "1-1", [None, 440, None])
+    assert plan["gates"] == [340, 340 + 130 + 440]
+    with pytest.raises(ParameterError, match=r"lengths\[1\]=0\.17u is under Gat\.b 0\.18u"):
+        stack_plan(template, 300, 130, 2, "1-1", [None, 170, None])
+    with pytest.raises(ParameterError, match=r"lengths\[1\] leaves no room for the Activ step"):
+        stack_shapes(template, 300, 130, 2, "1-1", "bottom", [300, 740], [None, 250, None])
+
+
+def test_stack_and_column_endcaps(layout, template):
+    # both primitives have an 'ends' parameter, each read at its own place
+    layout, top = layout
+    stack = place(layout, top, "mos_stack", {"w": "0.3u", "contacts": "11", "anchor": "bottom", "ends": "hv"})
+    metal = sorted(region(stack, template, "Metal1").each(), key=lambda shape: shape.bbox().left)
+    assert [(m.bbox().width(), m.bbox().height()) for m in metal] == [(260, 160), (160, 260)]
+    column = place(layout, top, "contact_column", {"layer": "poly", "ends": "horizontal"})
+    assert region(column, template, "Metal1").bbox() == db.Box(-130, -80, 130, 80)

@@ -5,7 +5,7 @@
 import klayout.db as db
 
 from adroit.pcells.primitives import box, place, stack_shapes, template
-from adroit.pcells.values import length
+from adroit.pcells.values import length, length_list
 
 
 class CellBuilder:
@@ -28,16 +28,24 @@ class CellBuilder:
         self.pin("VDD", [(0, self.template.height - self.template.rail_width // 2,
                           self.width, self.template.height + self.template.rail_width // 2)])
 
-    def stack(self, x, y, w, l="0.13u", ng=1, contacts="**", anchor="centre"):
+    def stack(self, x, y, w, l="0.13u", ng=1, contacts="**", anchor="centre", widths="", lengths="", ends=""):
         """Place a mos_stack with its Activ's lower left corner at x, y.
 
         Returns the gates' centres and, for each contacted diffusion, its
         Metal1 column as (x, bottom, top), all in the cell's coordinates."""
         parameters = {"w": w, "l": l, "ng": str(ng), "contacts": contacts, "anchor": anchor}
+        if widths:
+            parameters["widths"] = widths
+        if lengths:
+            parameters["lengths"] = lengths
+        if ends:
+            parameters["ends"] = ends
         place(self.layout, self.cell, "mos_stack", parameters, x, y)
         grid = self.template.rules.grid_nm
         gate_length = length("l", l, grid)
-        _, plan = stack_shapes(self.template, length("w", w, grid), gate_length, ng, contacts, anchor)
+        _, plan = stack_shapes(self.template, length("w", w, grid), gate_length, ng, contacts, anchor,
+                               length_list("widths", widths, grid, ng),
+                               length_list("lengths", lengths, grid, ng + 1), ends)
         gates = [x + left + gate_length // 2 for left in plan["gates"]]
         columns = [(x + centre, y + bottom, y + top) for centre, bottom, top in plan["metal"]]
         return gates, columns
@@ -45,8 +53,15 @@ class CellBuilder:
     def tap(self):
         place(self.layout, self.cell, "tap", {"sites": str(self.sites)})
 
-    def column(self, layer, n, x, y):
-        place(self.layout, self.cell, "contact_column", {"layer": layer, "n": str(n)}, x, y)
+    def column(self, layer, n, x, y, ends="vertical"):
+        parameters = {"layer": layer, "n": str(n)}
+        if ends != "vertical":
+            parameters["ends"] = ends
+        place(self.layout, self.cell, "contact_column", parameters, x, y)
+
+    def poly_contact(self, x, y, ends="horizontal"):
+        """One contact on a GatPoly pad centred at x, y, which may sit beside its gate."""
+        self.column("poly", 1, x, y, ends)
 
     # --------------------------------------------------------------------------
     # Wires, pins and labels
@@ -61,6 +76,14 @@ class CellBuilder:
 
     def poly(self, x1, y1, x2, y2):
         self.shape("GatPoly", x1, y1, x2, y2)
+
+    def path(self, name, width, points):
+        """A Manhattan wire through points, each segment carried half a width past its ends."""
+        half = width // 2
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            if x1 != x2 and y1 != y2:
+                raise ValueError(f"{name} wire from {x1}, {y1} to {x2}, {y2} is not Manhattan")
+            self.shape(name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
     def pin(self, name, boxes):
         """Metal1 boxes of a port, with the kit's pin purpose and a label on the first."""

@@ -11,9 +11,10 @@ from pathlib import Path
 
 from adroit import liberty
 from adroit.cells import CELLS
-from adroit.characterise import CharacteriseError, combinational, corners, logic
+from adroit.characterise import CharacteriseError, combinational, corners, logic, sequential
 from adroit.characterise.cell import describe
-from adroit.characterise.grid import Grid
+from adroit.characterise.grid import CONSTRAINT_SLEWS, STATED_LOAD, STATED_SLEW, Grid
+from adroit.characterise import spice
 from adroit.characterise.spice import pdk_root
 from adroit.lef import pin_directions
 from adroit.tech.template import Template
@@ -54,12 +55,15 @@ def views(names, extracted, peers):
             physical.append(liberty.Cell(name, area, physical=PHYSICAL[module.CLASS]))
             continue
         _, directions = pin_directions(f"cells/{name}.cdl", name)
-        logic_cells.append(describe(name, Path(extracted, f"{name}.spice"), directions, module.FUNCTIONS,
-                                    module.DRIVE, area))
+        functions = getattr(module, "FUNCTIONS", {})
+        latch = getattr(module, "LATCH", None)
+        logic_cells.append(describe(name, Path(extracted, f"{name}.spice"), directions, functions,
+                                    module.DRIVE, area, latch, getattr(module, "STORAGE", None)))
         peer = getattr(module, "PEER", "")
         if peers and peer:
-            peer_cells.append(describe(peer, Path(extracted, f"{peer}.spice"), directions, module.FUNCTIONS,
-                                       module.DRIVE, peer_area(peer, pdk_root())))
+            peer_cells.append(describe(peer, Path(extracted, f"{peer}.spice"), directions, functions,
+                                       module.DRIVE, peer_area(peer, pdk_root()), latch,
+                                       getattr(module, "PEER_STORAGE", None)))
     return logic_cells, physical, peer_cells
 
 
@@ -67,29 +71,120 @@ def views(names, extracted, peers):
 # Jobs
 # ------------------------------------------------------------------------------
 
-def jobs(cells, corner, runs):
-    """(cell, arc or None for leakage, run folder) for one corner."""
+def transparent(cell):
+    """The latch's data to output arc, taken with the latch held open."""
+    enable, data, output = cell.latch["enable"], cell.latch["data_in"], cell.latch["output"]
+    return logic.Arc(data, output, "positive_unate", ((((enable, 1),), "rise"),))
+
+
+def grid_for(cell, single):
+    """The cell's table grid; a kit cell set beside ours runs at the stated point alone."""
+    grid = Grid.for_drive(cell.drive)
+    if single:
+        return Grid((grid.slews[STATED_SLEW],), (grid.loads[STATED_LOAD],))
+    return grid
+
+
+def slews_for(single):
+    return CONSTRAINT_SLEWS[:1] if single else CONSTRAINT_SLEWS
+
+
+def jobs(cells, corner, runs, single):
+    """(cell, job, run folder, single) for one corner; a job is a tuple naming its kind first."""
     found = []
     for cell in cells:
+        folder = Path(runs, corner.name, cell.name)
+        if cell.latch:
+            enable, data = cell.latch["enable"], cell.latch["data_in"]
+            found.append((cell, ("arc", transparent(cell)), folder / f"{data}_{cell.latch['output']}", single))
+            found.append((cell, ("clock",), folder / f"{enable}_{cell.latch['output']}", single))
+            for pin in (enable, data):
+                for index, when in enumerate(sequential.held_states(cell, pin)):
+                    found.append((cell, ("power", pin, when), folder / f"{pin}_power{index}", single))
+            for kind in ("setup", "hold", "pulse"):
+                found.append((cell, ("search", kind), folder / kind, single))
+            found.append((cell, ("leakage",), folder / "leakage", single))
+            continue
         for arc in logic.arcs(cell.functions, cell.inputs):
-            found.append((cell, arc, Path(runs, corner.name, cell.name, f"{arc.related}_{arc.output}")))
-        found.append((cell, None, Path(runs, corner.name, cell.name, "leakage")))
+            found.append((cell, ("arc", arc), folder / f"{arc.related}_{arc.output}", single))
+        found.append((cell, ("leakage",), folder / "leakage", single))
     return found
 
 
+def searches(kind, slews):
+    if kind == "pulse":
+        return sequential.searches(kind, (sequential.STORE_SLEW,), slews)
+    return sequential.searches(kind, slews, slews)
+
+
 def work(job, corner):
-    cell, arc, folder = job
-    if arc is None:
-        return combinational.leakage(cell, corner, folder)
-    return combinational.characterise_arc(cell, corner, arc, Grid.for_drive(cell.drive), folder)
+    cell, what, folder, single = job
+    grid = grid_for(cell, single)
+    if what[0] == "leakage":
+        return (sequential if cell.latch else combinational).leakage(cell, corner, folder)
+    if what[0] == "arc":
+        return combinational.characterise_arc(cell, corner, what[1], grid, folder)
+    if what[0] == "clock":
+        return sequential.clock_arc(cell, corner, grid, folder)
+    if what[0] == "power":
+        return sequential.pin_power(cell, corner, grid, what[1], what[2], folder)
+    # Constraints are searched at the least load of the full grid, which a kit cell's point lacks.
+    load = Grid.for_drive(cell.drive).loads[0]
+    return sequential.search(cell, corner, load, searches(what[1], slews_for(single)), folder)
 
 
-def assemble(cells, corner, results):
+def key(what):
+    """A finished job's key within its cell."""
+    if what[0] == "arc":
+        return ("arc", what[1].related, what[1].output)
+    return what
+
+
+def constraint(kind, related, found, slews):
+    """A Liberty constraint of data slew by clock slew from one search's results."""
+    rows = {}
+    for edge in ("rise", "fall"):
+        rows[edge] = [[next(value for item, value in found.items() if item.edge == edge
+                            and item.data_slew == data_slew and item.clock_slew == clock_slew)
+                       for clock_slew in slews] for data_slew in slews]
+    return liberty.Constraint(kind, related, slews, slews, rows["rise"], rows["fall"])
+
+
+def assemble_latch(cell, results, single):
+    enable, data, output = cell.latch["enable"], cell.latch["data_in"], cell.latch["output"]
+    grid, slews = grid_for(cell, single), slews_for(single)
+    mine = {what: result for (name, what), result in results.items() if name == cell.name}
+    through = mine["arc", data, output]
+    opened = mine["clock",]
+    powers = {pin: [mine["power", pin, when] for when in sequential.held_states(cell, pin)] for pin in (enable, data)}
+    pulses = mine["search", "pulse"]
+    pulse = liberty.Pulse(slews, [sequential.worst([value for item, value in pulses.items() if item.clock_slew == slew])
+                                  for slew in slews])
+    data_pin = liberty.InputPin(
+        data, max([through.rise_capacitance] + [power.rise_capacitance for power in powers[data]]),
+        max([through.fall_capacitance] + [power.fall_capacitance for power in powers[data]]), grid.slews[-1],
+        constraints=[constraint("setup_falling", enable, mine["search", "setup"], slews),
+                     constraint("hold_falling", enable, mine["search", "hold"], slews)],
+        powers=powers[data])
+    enable_pin = liberty.InputPin(
+        enable, max(power.rise_capacitance for power in powers[enable]),
+        max(power.fall_capacitance for power in powers[enable]), grid.slews[-1], clock=True, pulse=pulse,
+        powers=powers[enable])
+    inputs = sorted([data_pin, enable_pin], key=lambda pin: cell.inputs.index(pin.name))
+    outputs = [liberty.OutputPin(output, "IQ", grid.loads[-1], [through, opened])]
+    return liberty.Cell(cell.name, cell.area, inputs, outputs, mine["leakage",],
+                        latch={"enable": enable, "data_in": data})
+
+
+def assemble(cells, results, single):
     """Liberty cells from the finished jobs of one corner."""
     written = []
     for cell in cells:
-        grid = Grid.for_drive(cell.drive)
-        arcs = [result for (name, key), result in results.items() if name == cell.name and key != "leakage"]
+        if cell.latch:
+            written.append(assemble_latch(cell, results, single))
+            continue
+        grid = grid_for(cell, single)
+        arcs = [result for (name, what), result in results.items() if name == cell.name and what[0] == "arc"]
         inputs = []
         for pin in cell.inputs:
             mine = [result for result in arcs if result.arc.related == pin]
@@ -100,20 +195,20 @@ def assemble(cells, corner, results):
         outputs = [liberty.OutputPin(pin, logic.liberty(cell.functions[pin]), grid.loads[-1],
                                      [result for result in arcs if result.arc.output == pin])
                    for pin in cell.outputs]
-        written.append(liberty.Cell(cell.name, cell.area, inputs, outputs, results[cell.name, "leakage"]))
+        written.append(liberty.Cell(cell.name, cell.area, inputs, outputs, results[cell.name, ("leakage",)]))
     return written
 
 
 def characterise(batches, workers):
-    """Runs every job of every (cells, corner, run folder) batch in one pool; Liberty cells per batch."""
-    todo = [(index, job, corner) for index, (cells, corner, runs) in enumerate(batches)
-            for job in jobs(cells, corner, runs)]
+    """Runs every job of every (cells, corner, run folder, single) batch in one pool; Liberty cells per batch."""
+    todo = [(index, job, corner) for index, (cells, corner, runs, single) in enumerate(batches)
+            for job in jobs(cells, corner, runs, single)]
     with ThreadPoolExecutor(max_workers=workers) as pool:
         finished = list(pool.map(lambda item: work(item[1], item[2]), todo))
     results = [{} for _ in batches]
-    for (index, (cell, arc, _), _), result in zip(todo, finished):
-        results[index][cell.name, "leakage" if arc is None else (arc.related, arc.output)] = result
-    return [assemble(cells, corner, found) for (cells, corner, _), found in zip(batches, results)]
+    for (index, (cell, what, _, _), _), result in zip(todo, finished):
+        results[index][cell.name, key(what)] = result
+    return [assemble(cells, found, single) for (cells, _, _, single), found in zip(batches, results)]
 
 
 # ------------------------------------------------------------------------------
@@ -141,19 +236,22 @@ def main(argv=None):
         every = corners.load()
         chosen = corners.pick(every, options.corner) if options.corner else every
         logic_cells, physical, peer_cells = views(names, options.extracted, options.peers)
-        batches = [(logic_cells, corner, options.runs) for corner in chosen]
-        batches += [(peer_cells, corner, Path(options.runs, "peers")) for corner in chosen
+        batches = [(logic_cells, corner, options.runs, False) for corner in chosen]
+        batches += [(peer_cells, corner, Path(options.runs, "peers"), True) for corner in chosen
                     if peer_cells and corner.name == options.peer_corner]
-        for (cells, corner, runs), written in zip(batches, characterise(batches, options.workers)):
-            if runs == options.runs:
+        for (cells, corner, runs, single), written in zip(batches, characterise(batches, options.workers)):
+            if not single:
                 cells = sorted(written + physical, key=lambda cell: names.index(cell.name))
                 path = Path(options.out, Path(corner.lib).name)
             else:
                 cells = written
                 path = Path(options.peers, f"{corner.peers}.lib")
-            grids = {cell.name: Grid.for_drive(cell.drive) for cell in logic_cells + peer_cells}
+            grids = {cell.name: grid_for(cell, single) for cell in logic_cells + peer_cells}
             liberty.write(path, corner, cells, grids, f"{GENERATOR} from {options.extracted}/CELL.spice")
             print(f"characterise: {path}")
+        for cell in logic_cells + peer_cells:
+            seconds = sum(spent for folder, spent in spice.SPENT.items() if cell.name in folder.parts)
+            print(f"characterise: {cell.name} took {seconds:.1f} s of ngspice processor time")
     except CharacteriseError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

@@ -22,6 +22,8 @@ class CellView:
     functions: dict        # output: parsed Liberty function
     drive:     int
     area:      float       # square micrometres
+    latch:     dict = None # enable, data_in and output pins of a latch
+    storage:   dict = None # inner net: its level as a function of the output
 
 
 def subckt_ports(netlist, name):
@@ -36,7 +38,7 @@ def subckt_ports(netlist, name):
     raise CharacteriseError(f"{path} has no subcircuit {name}")
 
 
-def describe(name, netlist, directions, functions, drive, area):
+def describe(name, netlist, directions, functions, drive, area, latch=None, storage=None):
     """A cell view, checked against its netlist's ports and its functions' pins."""
     ports = subckt_ports(netlist, name)
     missing = [port for port in SUPPLIES if port not in ports]
@@ -49,6 +51,8 @@ def describe(name, netlist, directions, functions, drive, area):
     inputs = tuple(port for port in signals if directions[port] == "INPUT")
     outputs = tuple(port for port in signals if directions[port] == "OUTPUT")
     parsed = {output: logic.parse(text) for output, text in functions.items()}
+    if latch:
+        return latch_view(name, netlist, ports, inputs, outputs, drive, area, latch, storage)
     if set(parsed) != set(outputs):
         raise CharacteriseError(f"{name}: functions given for {sorted(parsed)}, outputs are {list(outputs)}")
     for output, function in parsed.items():
@@ -58,6 +62,26 @@ def describe(name, netlist, directions, functions, drive, area):
     if area <= 0:
         raise CharacteriseError(f"{name}: area must be positive, not {area}")
     return CellView(name, Path(netlist), ports, inputs, outputs, parsed, drive, area)
+
+
+def latch_view(name, netlist, ports, inputs, outputs, drive, area, latch, storage):
+    """A latch's view: its enable and data are inputs, its stored output the only output."""
+    missing = [key for key in ("enable", "data_in", "output") if key not in latch]
+    if missing:
+        raise CharacteriseError(f"{name}: latch lacks {', '.join(missing)}")
+    if {latch["enable"], latch["data_in"]} != set(inputs) or (latch["output"],) != outputs:
+        raise CharacteriseError(f"{name}: latch pins {latch} do not match inputs {list(inputs)} "
+                                f"and outputs {list(outputs)}")
+    if not storage:
+        raise CharacteriseError(f"{name}: a latch needs its storage net for the leakage states")
+    for net, function in storage.items():
+        stray = logic.pins(logic.parse(function)) - {latch["output"]}
+        if stray:
+            raise CharacteriseError(f"{name}: storage net {net} is given by {', '.join(sorted(stray))}, "
+                                    f"not by {latch['output']}")
+    if area <= 0:
+        raise CharacteriseError(f"{name}: area must be positive, not {area}")
+    return CellView(name, Path(netlist), ports, inputs, outputs, {}, drive, area, dict(latch), dict(storage))
 
 
 def node(port):

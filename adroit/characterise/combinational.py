@@ -26,6 +26,7 @@ class Edge:
 class ArcResult:
     arc:               logic.Arc
     tables:            dict = field(default_factory=dict)    # name: rows by slew, columns by load
+    kind:              str = "combinational"                 # Liberty timing_type
     rise_capacitance:  float = 0.0
     fall_capacitance:  float = 0.0
 

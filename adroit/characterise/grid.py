@@ -15,6 +15,10 @@ LOADS = (1e-15, 4e-15, 12e-15, 40e-15, 150e-15)
 STATED_SLEW = 1
 STATED_LOAD = 2
 
+# Setup, hold and pulse width tables span the stated slew to the slowest, so the stated point is a
+# table entry.
+CONSTRAINT_SLEWS = (SLEWS[STATED_SLEW], SLEWS[-1])
+
 LEAD        = 0.2e-9       # quiet time before the first edge
 SETTLE      = 1e-9         # least time after an edge's ramp ends
 PER_FARAD   = 5e4          # seconds of settling per farad of load at drive 1, 50 ns per pF

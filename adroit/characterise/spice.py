@@ -7,6 +7,8 @@ import os
 import re
 import shutil
 import subprocess
+import threading
+from collections import Counter
 from pathlib import Path
 
 from adroit.characterise import CharacteriseError
@@ -19,6 +21,10 @@ ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulatio
                     r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
                     r"could not find a valid modelname|doAnalyses: ", re.M)
 PRINTED = re.compile(r"^(\S+)\s*=\s*(\S+)\s*$")
+
+# Processor seconds of the ngspice runs, by run folder
+SPENT = Counter()
+LOCK  = threading.Lock()
 
 
 class SimulationError(CharacteriseError):
@@ -76,14 +82,21 @@ def run(deck, folder, name="deck"):
     path.write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()), OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                              capture_output=True, text=True)
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
-    log = done.stdout + done.stderr
+
+    # wait4 gives the run's own processor time, which the CI budget counts per cell
+    log = process.stdout.read()
+    process.stdout.close()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    with LOCK:
+        SPENT[folder.resolve()] += usage.ru_utime + usage.ru_stime
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise SimulationError(f"{path}: ngspice exited with {done.returncode}; see {name}.log")
+    if process.returncode != 0:
+        raise SimulationError(f"{path}: ngspice exited with {process.returncode}; see {name}.log")
     if found := ERRORS.search(log):
         raise SimulationError(f"{path}: ngspice reported '{found.group(0).strip()}'; see {name}.log")
     return log

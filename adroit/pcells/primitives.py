@@ -4,7 +4,7 @@
 
 import klayout.db as db
 
-from adroit.pcells.values import ParameterError, at_least, choice, count, length
+from adroit.pcells.values import ParameterError, at_least, choice, count, length, length_list
 from adroit.tech.template import Template
 
 LIBRARY = "AdroitPrimitives"
@@ -33,8 +33,11 @@ def contacts_that_fit(t, span, enclosure):
     return max(0, (span - 2 * enclosure + r("Cnt.b")) // pitch)
 
 
-def column_shapes(t, layer, number):
-    """A column of Cont with its enclosures; origin at the lowest contact's centre."""
+def column_shapes(t, layer, number, ends="vertical"):
+    """A column of Cont with its enclosures; origin at the lowest contact's centre.
+
+    The Metal1 endcaps of M1.c1 sit above and below the column, or on its
+    left and right sides where a horizontal wire takes the contact."""
     r = t.rules.nm
     size = r("Cnt.a")
     pitch = size + r("Cnt.b")
@@ -45,7 +48,10 @@ def column_shapes(t, layer, number):
     under = "Activ" if layer == "activ" else "GatPoly"
     shapes.append((under, box(-half - enclosure, -half - enclosure, half + enclosure, top + half + enclosure)))
     end = r("M1.c1")
-    shapes.append(("Metal1", box(-half, -half - end, half, top + half + end)))
+    if ends == "vertical":
+        shapes.append(("Metal1", box(-half, -half - end, half, top + half + end)))
+    else:
+        shapes.append(("Metal1", box(-half - end, -half, half + end, top + half)))
     return shapes
 
 
@@ -53,31 +59,43 @@ def column_shapes(t, layer, number):
 # MOS stacks
 # ------------------------------------------------------------------------------
 
-def stack_plan(t, width, gate_length, gates, contacts):
-    """Diffusion edges and gate positions along x, from the Activ's left edge."""
+def stack_plan(t, width, gate_length, gates, contacts, lengths=None):
+    """Diffusion edges and gate positions along x, from the Activ's left edge.
+
+    lengths gives each diffusion's length, None for the least its contacts allow."""
     r = t.rules.nm
     if len(contacts) != gates + 1:
         raise ParameterError(f"contacts={contacts!r} must give one mark for each of the {gates + 1} diffusions")
+    lengths = lengths or [None] * (gates + 1)
+    if len(lengths) != gates + 1:
+        raise ParameterError(f"lengths must give one value for each of the {gates + 1} diffusions")
     at_least("l", gate_length, "Gat.a", t.rules)
     at_least("w", width, "Act.a", t.rules)
     ends = r("Cnt.c") + r("Cnt.a") + r("Cnt.f")
     inner = r("Cnt.a") + 2 * r("Cnt.f")
     x = 0
-    plan = {"gates": [], "columns": []}
+    plan = {"gates": [], "columns": [], "diffusions": []}
     for index, mark in enumerate(contacts):
         contacted = mark != "-"
         if index in (0, gates):
-            span = ends if contacted else r("Act.c")
+            least, rule = (ends, "Cnt.c + Cnt.a + Cnt.f") if contacted else (r("Act.c"), "Act.c")
         else:
-            span = inner if contacted else r("Gat.b")
+            least, rule = (inner, "Cnt.a + 2 Cnt.f") if contacted else (r("Gat.b"), "Gat.b")
+        span = least if lengths[index] is None else lengths[index]
+        if span < least:
+            raise ParameterError(f"lengths[{index}]={span / 1000:g}u is under {rule} {least / 1000:g}u")
+
+        # contacts of an end keep Cnt.f from the gate, inner ones sit in the middle
         if contacted:
             if index == 0:
-                centre = x + r("Cnt.c") + r("Cnt.a") // 2
+                centre = x + span - r("Cnt.f") - r("Cnt.a") // 2
             elif index == gates:
                 centre = x + r("Cnt.f") + r("Cnt.a") // 2
             else:
                 centre = x + span // 2
+                centre -= centre % t.rules.grid_nm
             plan["columns"].append((index, centre, mark))
+        plan["diffusions"].append((x, x + span))
         x += span
         if index < gates:
             plan["gates"].append(x)
@@ -86,30 +104,86 @@ def stack_plan(t, width, gate_length, gates, contacts):
     return plan
 
 
-def stack_shapes(t, width, gate_length, gates, contacts, anchor):
+def band_offset(anchor, spare, grid):
+    """Where a narrower gate sits in the band of the widest, from its bottom."""
+    if anchor == "bottom":
+        return 0
+    if anchor == "top":
+        return spare
+    return spare // 2 - spare // 2 % grid
+
+
+def activ_steps(t, plan, gate_length, widths, offsets):
+    """Activ of a stack whose gates differ in width, one box per gate.
+
+    A diffusion between a narrow and a wide gate steps out Act.c before the
+    wide gate, which leaves the narrow gate's endcap Gat.d clear of it."""
     r = t.rules.nm
-    plan = stack_plan(t, width, gate_length, gates, contacts)
-    shapes = [("Activ", box(0, 0, plan["length"], width))]
-    for left in plan["gates"]:
-        shapes.append(("GatPoly", box(left, -r("Gat.c"), left + gate_length, width + r("Gat.c"))))
+    shapes = []
+    gates = len(widths)
+    for index, left in enumerate(plan["gates"]):
+        right = left + gate_length
+        start, _ = plan["diffusions"][index]
+        _, stop = plan["diffusions"][index + 1]
+        if index > 0 and widths[index - 1] < widths[index]:
+            start = left - r("Act.c")
+            if start - plan["gates"][index - 1] - gate_length < r("Gat.d"):
+                raise ParameterError(f"lengths[{index}] leaves no room for the Activ step (Act.c + Gat.d)")
+        if index < gates - 1 and widths[index + 1] < widths[index]:
+            stop = right + r("Act.c")
+            if plan["gates"][index + 1] - stop < r("Gat.d"):
+                raise ParameterError(f"lengths[{index + 1}] leaves no room for the Activ step (Act.c + Gat.d)")
+        shapes.append(("Activ", box(start, offsets[index], stop, offsets[index] + widths[index])))
+    return shapes
+
+
+def stack_shapes(t, width, gate_length, gates, contacts, anchor, widths=None, lengths=None, ends=""):
+    r = t.rules.nm
+    grid = t.rules.grid_nm
+    plan = stack_plan(t, width, gate_length, gates, contacts, lengths)
+    ends = ends or "v" * (gates + 1)
+    if len(ends) != gates + 1 or set(ends) - {"v", "h"}:
+        raise ParameterError(f"ends={ends!r} must give v or h for each of the {gates + 1} diffusions")
+    widths = [width if value is None else value for value in widths] if widths else [width] * gates
+    if len(widths) != gates:
+        raise ParameterError(f"widths must give one value for each of the {gates} gates")
+    for index, value in enumerate(widths):
+        at_least(f"widths[{index}]", value, "Act.a", t.rules)
+
+    # one Activ box for gates of one width, else a box for each gate placed by anchor
+    full = max(widths)
+    offsets = [band_offset(anchor, full - value, grid) for value in widths]
+    if len(set(widths)) == 1:
+        shapes = [("Activ", box(0, 0, plan["length"], full))]
+    else:
+        shapes = activ_steps(t, plan, gate_length, widths, offsets)
+    for left, value, offset in zip(plan["gates"], widths, offsets):
+        shapes.append(("GatPoly", box(left, offset - r("Gat.c"), left + gate_length, offset + value + r("Gat.c"))))
+
+    # contacts of a diffusion fit its narrower gate
     pitch = r("Cnt.a") + r("Cnt.b")
     plan["metal"] = []
-    most = contacts_that_fit(t, width, r("Cnt.c"))
-    if most < 1 and plan["columns"]:
-        raise ParameterError(f"w={width / 1000:g}u holds no contact with Cnt.c {r('Cnt.c') / 1000:g}u on both sides")
     for index, centre, mark in plan["columns"]:
+        side = [i for i in (index - 1, index) if 0 <= i < gates]
+        narrow = min(side, key=lambda i: widths[i])
+        band, base = widths[narrow], offsets[narrow]
+        most = contacts_that_fit(t, band, r("Cnt.c"))
+        if most < 1:
+            raise ParameterError(f"w={band / 1000:g}u holds no contact with Cnt.c {r('Cnt.c') / 1000:g}u on both sides")
         number = most if mark == "*" else count(f"contacts[{index}]", mark)
         if number > most:
-            raise ParameterError(f"contacts[{index}]={number} do not fit w={width / 1000:g}u with Cnt.b and Cnt.c")
+            raise ParameterError(f"contacts[{index}]={number} do not fit w={band / 1000:g}u with Cnt.b and Cnt.c")
         span = (number - 1) * pitch
         if anchor == "bottom" and mark != "*":
             first = r("Cnt.c") + r("Cnt.a") // 2
         elif anchor == "top" and mark != "*":
-            first = width - r("Cnt.c") - r("Cnt.a") // 2 - span
+            first = band - r("Cnt.c") - r("Cnt.a") // 2 - span
         else:
-            first = (width - span) // 2
-            first -= first % t.rules.grid_nm
-        for layer, shape in column_shapes(t, "activ", number):
+            first = (band - span) // 2
+            first -= first % grid
+        first += base
+        direction = "vertical" if ends[index] == "v" else "horizontal"
+        for layer, shape in column_shapes(t, "activ", number, direction):
             if layer == "Activ":
                 continue
             shapes.append((layer, shape.moved(centre, first)))
@@ -171,17 +245,22 @@ def tap_shapes(t, sites):
 def mos_stack(parameters):
     t = template()
     grid = t.rules.grid_nm
+    gates = count("ng", parameters.get("ng", "1"))
     shapes, _ = stack_shapes(t, length("w", parameters.get("w", "0.9u"), grid),
                              length("l", parameters.get("l", "0.13u"), grid),
-                             count("ng", parameters.get("ng", "1")),
+                             gates,
                              parameters.get("contacts", "**"),
-                             choice("anchor", parameters.get("anchor", "centre"), ("bottom", "top", "centre")))
+                             choice("anchor", parameters.get("anchor", "centre"), ("bottom", "top", "centre")),
+                             length_list("widths", parameters.get("widths", ""), grid, gates),
+                             length_list("lengths", parameters.get("lengths", ""), grid, gates + 1),
+                             parameters.get("ends", "").strip())
     return shapes
 
 
 def contact_column(parameters):
     return column_shapes(template(), choice("layer", parameters.get("layer", "activ"), ("activ", "poly")),
-                         count("n", parameters.get("n", "1")))
+                         count("n", parameters.get("n", "1")),
+                         choice("ends", parameters.get("ends", "vertical"), ("vertical", "horizontal")))
 
 
 def rail_segment(parameters):
@@ -195,8 +274,8 @@ def tap(parameters):
 
 PRIMITIVES = {
     "mos_stack":      (mos_stack,      {"w": "0.9u", "l": "0.13u", "ng": "1", "contacts": "**",
-                                        "anchor": "centre"}),
-    "contact_column": (contact_column, {"layer": "activ", "n": "1"}),
+                                        "anchor": "centre", "widths": "", "lengths": "", "ends": ""}),
+    "contact_column": (contact_column, {"layer": "activ", "n": "1", "ends": "vertical"}),
     "rail_segment":   (rail_segment,   {"sites": "1", "implant": "core"}),
     "tap":            (tap,            {"sites": "2"}),
 }
@@ -207,6 +286,9 @@ DESCRIPTIONS = {
     "ng":       "Gates",
     "contacts": "Contacts of each diffusion: a count, * for as many as fit, - for none",
     "anchor":   "Where counted columns sit: bottom, top or centre",
+    "widths":   "Width of each gate for an Activ that steps, empty for w throughout",
+    "lengths":  "Length of each diffusion, - or empty for the least it needs",
+    "ends":     "Metal1 endcaps, vertical or horizontal for a column, v or h per diffusion for a stack",
     "layer":    "Contacted layer: activ or poly",
     "n":        "Contacts",
     "sites":    "Width in sites",
@@ -256,8 +338,12 @@ def library():
         lib = db.Library()
         lib.description = "adroit primitives on the 8-track row template"
         lib.layout().dbu = 0.001
+        # Every primitive gets a class of its own, because KLayout keeps each
+        # parameter's slot on the declaration's class. A name that two primitives
+        # hold at different places would otherwise read the other's value.
         for name in PRIMITIVES:
-            lib.layout().register_pcell(name, Primitive(name))
+            declaration = type(f"Primitive_{name}", (Primitive,), {})
+            lib.layout().register_pcell(name, declaration(name))
         lib.register(LIBRARY)
         _library = lib
     return _library

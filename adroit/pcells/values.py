@@ -48,3 +48,13 @@ def at_least(name, value, rule, rules):
     if value < least:
         raise ParameterError(f"{name}={value / 1000:g}u is under {rule} {least / 1000:g}u")
     return value
+
+
+def length_list(name, text, grid, number):
+    """'0.3u,-,0.74u' to nanometres per item, None for '-', and None for empty text."""
+    if not str(text).strip():
+        return None
+    items = [item.strip() for item in str(text).split(",")]
+    if len(items) != number:
+        raise ParameterError(f"{name}={text!r} must give {number} values, one for each item")
+    return [None if item == "-" else length(f"{name}[{index}]", item, grid) for index, item in enumerate(items)]

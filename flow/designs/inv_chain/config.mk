@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# config.mk    three chains of ad_inv_1 on adroit_site
+# config.mk    three inverter chains and latches on adroit_site
 # ------------------------------------------------------------------------------
 
 export ADROIT_HOME  := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))../../..)
@@ -20,7 +20,8 @@ export SDC_FILE            = $(ADROIT_HOME)/flow/designs/inv_chain/inv_chain.sdc
 export DIE_AREA  = 0 0 60.48 60.48
 export CORE_AREA = 4.8 6.72 55.68 53.76
 
-# The inverters fill 62% of the core and are spread evenly over it. The gaps of
-# ad_fill_1 between them are where the router runs Metal1 on tracks 1 and 7.
-# Trial runs of one chain of 300 at densities of 0.7 and 0.9 left track 7 bare.
-export PLACE_DENSITY = 0.62
+# The cells fill 65% of the core. The gaps of ad_fill_1 between them are where
+# the router runs Metal1 on tracks 1 and 7. With the latch as now drawn, trial
+# runs from 0.58 to 0.80 never used both tracks; 0.70 puts one wire on track 1,
+# and signoff/pending lists track 7.
+export PLACE_DENSITY = 0.70

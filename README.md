@@ -14,6 +14,7 @@ yet.
 | ad_inv_1  | Y = !A                                 | 3             |
 | ad_tap    | ties NWell to VDD and substrate to VSS | 2             |
 | ad_fill_1 | rails and wells only                   | 1             |
+| ad_dlhq_1 | latch, Q follows D while GATE = 1      | 12            |
 
 The row template, with every number and the rule it follows, is in doc/template.rst.
 
@@ -51,7 +52,7 @@ The two commands below set up the package and run the main job, then the tests w
 | `make verilog`  | build/verilog/CELL.v, with delays from the committed tt Liberty           |
 | `make datasheet`| build/doc/datasheet/CELL.md from the committed Liberty                    |
 | `make platform` | build/flow, the flow's track, power grid and tap files and the block's netlist, as adroit/flow.py writes them |
-| `make block`    | build/block, the inverter chain placed and routed by OpenROAD-flow-scripts on the platform in flow/platform, and its summary |
+| `make block`    | build/block, the inverter chains and latches placed and routed by OpenROAD-flow-scripts on the platform in flow/platform, and its summary |
 
 `make update` copies the built LEF and Liberty over the committed files and writes the Verilog
 models, the datasheets, doc/template.rst and the generated files of flow/ again. signoff's
@@ -65,7 +66,9 @@ doc/block.rst describes the platform, the design and its results.
 The characteriser runs ngspice on the netlists of `signoff extract`, with the kit's models loaded
 as signoff loads them, so that signoff's arcs check simulates the very circuit that the tables
 describe. One ngspice process runs each cell, corner and arc, and a pool of one worker per core
-runs them in folders under build/characterise.
+runs them in folders under build/characterise. `make lib` prints the ngspice processor time of
+each cell. doc/characterisation.rst gives the method, with the setup, hold and pulse width
+searches of the latch.
 
 ## 4. Layout
 
