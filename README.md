@@ -29,6 +29,7 @@ The machine needs the tools below on PATH, and PDK_ROOT naming the folder that h
 | ngspice 45                 | the characteriser and the tests, with the kit's OSDI models |
 | signoff                    | the project's sign-off and its extraction; it runs KLayout, Magic, Netgen and ngspice |
 | OpenROAD-flow-scripts      | the routed block, from FLOW_HOME, with openroad, yosys and klayout on PATH |
+| OpenSTA (sta)              | a test that the latch's Liberty reads without a warning    |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/adroit.toml` is signed off. While
 signoff/pending holds a row, the run ends in `SIGNOFF OPEN` and the library is not released.
