@@ -294,7 +294,7 @@ in the same issue but L3, which stays open. The table gives them in the form of 
      - The clock inverters sit beside the split gates, G and GN reach them from opposite sides,
        and the GATE pin lands on its poly contact. The cell stays 12 sites wide.
      - the aims table of doc/datasheet/ad_dlhq_1.md, and tests/test_latch_energy.py, which compares
-       that energy with the switched capacitance of the extracted netlist by hand
+       that energy with a hand calculation of the switched capacitance of the extracted netlist
      - exists
 
 6. Status words

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_latch_energy.py    latch clock energy against switched capacitance by hand
+# test_latch_energy.py    latch clock energy against a hand estimate
 # ------------------------------------------------------------------------------
 
 import re

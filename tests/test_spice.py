@@ -2,6 +2,7 @@
 # test_spice.py    ngspice decks, runs and the reading of their outputs
 # ------------------------------------------------------------------------------
 
+import resource
 from pathlib import Path
 
 import pytest
@@ -162,3 +163,15 @@ def test_run_empties_its_folder_first(tmp_path):
     (folder / "stale.txt").write_text("left from an earlier run\n")
     spice.run(DIVIDER, folder)
     assert not (folder / "stale.txt").exists()
+
+
+def test_processor_time_of_a_run_equals_the_kernel_account_of_reaped_children(tmp_path):
+    # A transient of a few thousand steps, so the run takes a measurable time.
+    deck = DIVIDER.replace("op\n", "tran 1p 20n\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.run(deck, tmp_path / "divider")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    children = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    spent = spice.SPENT[(tmp_path / "divider").resolve()]
+    assert spent > 0
+    assert spent == pytest.approx(children, rel=0.01, abs=2e-3)

@@ -8,3 +8,7 @@ current_design inv_chain
 create_clock -name virtual -period 10
 set_input_delay  0 -clock virtual [all_inputs]
 set_output_delay 0 -clock virtual [all_outputs]
+
+# GATE carries no clock, since the flow builds no clock tree before ad_buf_2, so
+# each chain ends at its latch's D under a path delay of one period.
+set_max_delay 10 -from [all_inputs] -to [get_pins l*/D]
