@@ -85,9 +85,10 @@ rail straps of ad_inv_1 cover every Metal1 track inside that cell.
 3. Results
 ==========
 
-The figures below come from ``make block`` in a run of .ci/run on a fresh clone of the commit
-that added the latches, on 8 cores, with adroit/block.py reading its 6_final.def. In trial runs
-before the latches joined, the flow wrote the same DEF with 1, 2 and 8 threads.
+The figures below come from ``make block`` in a run of .ci/run on a fresh clone of b6eef36, the
+commit that gave the chains their path delay, on 8 cores, with adroit/block.py reading its
+6_final.def. In trial runs before the latches joined, the flow wrote the same DEF with 1, 2 and 8
+threads.
 
 The table below gives the instances.
 
@@ -147,7 +148,7 @@ is such a listed miss, row library:block:inv_chain:track_7.
 
 The detailed router ended with no violation, and the flow's antenna check found none. The worst
 slack of the chains, each from its input to its latch's D under a path delay of 10 ns, is
-7.58 ns. The block step took 51.7 s of wall time, 48.6 s of user time and 9.9 s of system time.
+7.58 ns. The block step took 47.3 s of wall time, 44.1 s of user time and 9.5 s of system time.
 
 4. Sign-off
 ===========
