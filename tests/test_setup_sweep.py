@@ -11,12 +11,12 @@ import pytest
 
 from adroit import liberty
 from adroit.characterise.grid import CONSTRAINT_SLEWS, LOADS
+from test_second_simulation import kit_ngspice, spiceinit
 
 MAIN    = Path(__file__).parent.parent
 NETLIST = MAIN / "build" / "extracted" / "ad_dlhq_1.spice"
 LIBRARY = MAIN / "lib" / "adroit_tt_1p20V_25C.lib"
 DECK    = Path(__file__).parent / "cases" / "latch_setup_sweep.sp"
-KIT     = "ihp-sg13g2"
 
 VDD     = 1.2          # volts, tt corner
 TEMP    = 25
@@ -31,13 +31,6 @@ EARLY   = 0.5e-9       # a data edge this early gives the settled delay
 RESOLUTION = 1e-12     # the bisection's last step is under 1 ps
 
 VALUE   = re.compile(r"^(delay|level)(\d+)\s*=\s*(\S+)", re.M)
-
-
-def kit_ngspice():
-    root = os.environ.get("PDK_ROOT")
-    if not root or not Path(root, KIT).is_dir():
-        pytest.fail(f"PDK_ROOT must name the folder that holds {KIT}")
-    return Path(root, KIT, "libs.tech", "ngspice")
 
 
 def offsets(stated):
@@ -65,8 +58,7 @@ def sweep(folder, points):
     """{offset: (delay or None, level)} from one ngspice run."""
     if not NETLIST.is_file():
         pytest.fail(f"{NETLIST} is missing; run `signoff extract signoff/adroit.toml ad_dlhq_1`")
-    osdi = sorted((kit_ngspice() / "osdi").glob("*.osdi"))
-    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1"] + [f"osdi {path}" for path in osdi]) + "\n")
+    spiceinit(folder)
     (folder / "sweep.sp").write_text(deck(points))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, env=environment, capture_output=True, text=True)
