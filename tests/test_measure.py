@@ -255,3 +255,10 @@ def test_related_capacitance_is_the_greater_side_charge_in_either_order(slow_sid
     result = combinational.tables(ARC, side_edges(slow_side), GRID, VDD)
     assert result.rise_capacitance == pytest.approx(1.5 * 2e-15 / VDD)
     assert result.fall_capacitance == pytest.approx(1.5 * 3e-15 / VDD)
+
+
+def test_integral_beyond_standing_values_at_both_ends():
+    # standing 1 before and 3 after, a pulse of 10 for 1 s in the middle of 4 s
+    time, values = [0, 1, 1, 2, 2, 4], [1, 1, 10, 10, 3, 3]
+    whole = 1 * 1 + 1 * 10 + 2 * 3
+    assert measure.beyond_standing(time, values, 0, 4) == pytest.approx(whole - 4 * (1 + 3) / 2)

@@ -35,7 +35,7 @@ class ArcResult:
 # Deck
 # ------------------------------------------------------------------------------
 
-def _pwl(points):
+def pwl(points):
     return "[ " + " ".join(f"{time:.9g} {volts:.6g}" for time, volts in points) + " ]"
 
 
@@ -76,10 +76,10 @@ def deck(cell, corner, arc, grid):
             length = ramp(slew)
             for pin, level in side:
                 volts = corner.vdd * level
-                lines.append(f"alter @v{node(pin)}[pwl] = {_pwl([(0, volts), (1, volts)])}")
+                lines.append(f"alter @v{node(pin)}[pwl] = {pwl([(0, volts), (1, volts)])}")
             points = [(0, 0), (rise, 0), (rise + length, corner.vdd), (fall, corner.vdd),
                       (fall + length, 0), (stop, 0)]
-            lines.append(f"alter @v{related}[pwl] = {_pwl(points)}")
+            lines.append(f"alter @v{related}[pwl] = {pwl(points)}")
             lines += [f"alter c{node(pin)} {load:.6g}" for pin in cell.outputs]
             lines.append(f"tran {length / 20:.4g} {stop:.9g} 0 {span / 500:.4g}")
             lines.append(f"wrdata {run_name(side_index, slew_index, load_index)}.txt {saved}")
@@ -100,17 +100,14 @@ def measure_edge(waves, related, output, vdd, load, input_edge, output_edge, sta
     measure.settled(time, target, vdd if output_edge == "rise" else 0.0, SETTLED * vdd, end)
     delay = measure.delay(time, source, target, vdd, input_edge, output_edge, start, end)
     slew = measure.slew(time, target, vdd, output_edge, start, end)
-    span = end - start
 
     # supply energy beyond the standing current of the states before and after
-    drawn = -vdd * measure.integral(time, supply, start, end)
-    standing = -vdd * span * (measure.value_at(time, supply, start) + measure.value_at(time, supply, end)) / 2
-    energy = drawn - standing - (load * vdd ** 2 if output_edge == "rise" else 0.0)
+    energy = -vdd * measure.beyond_standing(time, supply, start, end)
+    energy -= load * vdd ** 2 if output_edge == "rise" else 0.0
 
     # input charge beyond its standing gate current
-    given = -measure.integral(time, feed, start, end)
-    leaking = -span * (measure.value_at(time, feed, start) + measure.value_at(time, feed, end)) / 2
-    return Edge(delay, slew, energy, given - leaking, output_edge)
+    charge = -measure.beyond_standing(time, feed, start, end)
+    return Edge(delay, slew, energy, charge, output_edge)
 
 
 def read(cell, corner, arc, grid, folder):
@@ -180,7 +177,7 @@ def leakage_deck(cell, corner):
         terms = [f"{corner.vdd:g} * i(vvdd)"]
         for pin, level in state.items():
             volts = corner.vdd * level
-            lines.append(f"alter @v{node(pin)}[pwl] = {_pwl([(0, volts), (1, volts)])}")
+            lines.append(f"alter @v{node(pin)}[pwl] = {pwl([(0, volts), (1, volts)])}")
             terms.append(f"{volts:g} * i(v{node(pin)})")
         lines += ["op", f"let power{index} = -({' + '.join(terms)})", f"print power{index}", "destroy all"]
     lines += ["quit", ".endc", ".end"]

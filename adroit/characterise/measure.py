@@ -106,6 +106,12 @@ def integral(time, values, start, end):
     return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
 
 
+def beyond_standing(time, values, start, end):
+    """Integral between start and end, less the mean of the standing values at both ends over that time."""
+    standing = (end - start) * (value_at(time, values, start) + value_at(time, values, end)) / 2
+    return integral(time, values, start, end) - standing
+
+
 def settled(time, values, level, tolerance, at):
     """Fails unless the waveform lies within tolerance of level at time at."""
     found = value_at(time, values, at)

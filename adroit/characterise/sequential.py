@@ -7,7 +7,7 @@ from pathlib import Path
 
 from adroit.characterise import CharacteriseError, logic, measure, spice
 from adroit.characterise.cell import node
-from adroit.characterise.combinational import ArcResult, circuit, measure_edge
+from adroit.characterise.combinational import ArcResult, circuit, measure_edge, pwl
 from adroit.characterise.grid import LEAD, SETTLE, SLEWS, STATED_SLEW, ramp, window
 
 # ------------------------------------------------------------------------------
@@ -51,20 +51,20 @@ class Wave:
         self.edges.append((start, duration, level))
         return self
 
-    def pwl(self, vdd):
-        points = [(0.0, self.level * vdd)]
+    def points(self, vdd):
+        found = [(0.0, self.level * vdd)]
         level = self.level
         for start, duration, new in sorted(self.edges):
-            if start <= points[-1][0]:
+            if start <= found[-1][0]:
                 raise CharacteriseError(f"edges overlap at {start:.4g} s")
-            points += [(start, level * vdd), (start + duration, new * vdd)]
+            found += [(start, level * vdd), (start + duration, new * vdd)]
             level = new
-        return "[ " + " ".join(f"{time:.12g} {volts:.6g}" for time, volts in points) + " ]"
+        return found
 
 
-def transient(waves, loads, stop, step, name, saved, vdd):
+def transient(points, loads, stop, step, name, saved):
     """Control lines of one transient: alter the sources and loads, run, write the waveforms."""
-    lines = [f"alter @v{node(pin)}[pwl] = {wave.pwl(vdd)}" for pin, wave in waves.items()]
+    lines = [f"alter @v{node(pin)}[pwl] = {pwl(found)}" for pin, found in points.items()]
     lines += [f"alter c{node(pin)} {load:.6g}" for pin, load in loads.items()]
     lines += [f"tran {step:.4g} {stop:.12g} 0 {LONGEST_STEP:.4g}", f"wrdata {name}.txt {' '.join(saved)}", "destroy all"]
     return lines
@@ -129,19 +129,26 @@ def judge(waves, vdd, expected):
         if not furthest < HALF_SWING * vdd:
             return False, f"{expected.output} moved {furthest:.3g} V from the level it must hold"
         return True, ""
-    edge = "rise" if expected.final else "fall"
     try:
-        source = measure.crossing(time, waves[expected.trigger], HALF_SWING * vdd, expected.edge, expected.start)
-        target = measure.crossing(time, values, HALF_SWING * vdd, edge, expected.start, expected.end)
+        source, target = due_change(waves, vdd, expected)
     except measure.MeasureError as error:
         return False, str(error)
+    delay = target - source
     after = [v for t, v in inside if t > target]
     if after and not max(abs(v - due) for v in after) <= HALF_SWING * vdd:
         return False, f"{expected.output} turned back past half swing after its change"
-    delay = target - source
     if not delay <= (1 + PUSH_OUT) * expected.settled:
         return False, f"delay {delay:.4g} s is over {1 + PUSH_OUT:g} times its settled {expected.settled:.4g} s"
     return True, ""
+
+
+def due_change(waves, vdd, expected):
+    """Times of the trigger's half-swing point and of the output's first one in its due direction."""
+    time = waves["time"]
+    source = measure.crossing(time, waves[expected.trigger], HALF_SWING * vdd, expected.edge, expected.start)
+    target = measure.crossing(time, waves[expected.output], HALF_SWING * vdd, "rise" if expected.final else "fall",
+                              expected.start, expected.end)
+    return source, target
 
 
 def present(waves, names):
@@ -193,8 +200,9 @@ def clock_deck(cell, corner, grid):
         waves = {enable: Wave(1).to(at["close"], length, 0).to(at["open_rise"], length, 1)
                  .to(at["close_again"], length, 0).to(at["open_fall"], length, 1),
                  data: Wave(0).to(at["data_rise"], store, 1).to(at["data_fall"], store, 0)}
-        runs.append(transient(waves, {output: load}, at["stop"], step_for(slew, STORE_SLEW),
-                              clock_run_name(slew_index, load_index), saved(cell), corner.vdd))
+        points = {pin: wave.points(corner.vdd) for pin, wave in waves.items()}
+        runs.append(transient(points, {output: load}, at["stop"], step_for(slew, STORE_SLEW),
+                              clock_run_name(slew_index, load_index), saved(cell)))
     return deck(cell, corner, f"{enable} to {output}", runs)
 
 
@@ -271,8 +279,9 @@ def power_deck(cell, corner, grid, pin, levels, stored):
         else:
             waves = {enable: Wave(1).to(LEAD, store, 0),
                      data: Wave(stored).to(first, length, 1 - stored).to(second, length, stored)}
-        runs.append(transient(waves, {output: grid.loads[0] for output in cell.outputs}, stop,
-                              step_for(slew, STORE_SLEW), f"s{index}", saved(cell), corner.vdd))
+        points = {pin: wave.points(corner.vdd) for pin, wave in waves.items()}
+        runs.append(transient(points, {output: grid.loads[0] for output in cell.outputs}, stop,
+                              step_for(slew, STORE_SLEW), f"s{index}", saved(cell)))
     return deck(cell, corner, f"{pin} energy", runs)
 
 
@@ -297,14 +306,9 @@ def pin_power(cell, corner, grid, pin, when, folder):
             if not abs(settled - stored * corner.vdd) <= CORRECT * corner.vdd:
                 raise measure.MeasureError(f"{cell.name} {pin} {edge} with {when} at {corner.name}: "
                                            f"the output moved to {settled:.3g} V")
-            drawn = -corner.vdd * measure.integral(time, supply, start, end)
-            standing = -corner.vdd * (end - start) * (measure.value_at(time, supply, start)
-                                                      + measure.value_at(time, supply, end)) / 2
-            energies[edge].append(drawn - standing)
+            energies[edge].append(-corner.vdd * measure.beyond_standing(time, supply, start, end))
             if index == 0:
-                given = -measure.integral(time, feed, start, end)
-                leaking = -(end - start) * (measure.value_at(time, feed, start) + measure.value_at(time, feed, end)) / 2
-                charges[edge] = abs(given - leaking)
+                charges[edge] = abs(measure.beyond_standing(time, feed, start, end))
     return PinPower(pin, when, energies["rise"], energies["fall"],
                     charges["rise"] / corner.vdd, charges["fall"] / corner.vdd)
 
@@ -453,20 +457,13 @@ def stimulus(cell, search, value, vdd):
     return points, stop, expected
 
 
-def _pwl(points):
-    return "[ " + " ".join(f"{time:.12g} {volts:.6g}" for time, volts in points) + " ]"
-
-
 def search_deck(cell, corner, load, trials):
     """One transient for each (search, value) pair."""
     runs = []
     for index, (search, value) in enumerate(trials):
         points, stop, _ = stimulus(cell, search, value, corner.vdd)
-        lines = [f"alter @v{node(pin)}[pwl] = {_pwl(found)}" for pin, found in points.items()]
-        lines += [f"alter c{node(pin)} {load:.6g}" for pin in cell.outputs]
-        lines += [f"tran {step_for(search.clock_slew, search.data_slew, STORE_SLEW):.4g} {stop:.12g} 0 {LONGEST_STEP:.4g}",
-                  f"wrdata t{index}.txt {' '.join(saved(cell))}", "destroy all"]
-        runs.append(lines)
+        runs.append(transient(points, {pin: load for pin in cell.outputs}, stop,
+                              step_for(search.clock_slew, search.data_slew, STORE_SLEW), f"t{index}", saved(cell)))
     return deck(cell, corner, "constraint search", runs)
 
 
@@ -478,14 +475,11 @@ def judge_trials(cell, corner, load, trials, settled, folder):
     for index, (search, value) in enumerate(trials):
         waves = spice.read_waveforms(folder / f"t{index}.txt")
         _, _, expected = stimulus(cell, search, value, corner.vdd)
-        present(waves, [expected.output, expected.trigger] if expected.moves else [expected.output])
+        present(waves, [expected.output] + ([expected.trigger] if expected.moves else []))
         delay = None
         if expected.moves:
             try:
-                source = measure.crossing(waves["time"], waves[expected.trigger], HALF_SWING * corner.vdd,
-                                          expected.edge, expected.start)
-                target = measure.crossing(waves["time"], waves[expected.output], HALF_SWING * corner.vdd,
-                                          "rise" if expected.final else "fall", expected.start, expected.end)
+                source, target = due_change(waves, corner.vdd, expected)
                 delay = target - source
             except measure.MeasureError:
                 delay = None
