@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -59,24 +60,32 @@ def figures(library, name):
 
 
 def sequential_figures(library, cell):
-    """Setup, hold, pulse width and energy per enable cycle of a latch, at the first table entries."""
-    latches = cell.all("latch")
-    if not latches:
+    """Setup, hold, pulse widths and clock energy per cycle of a latch or a clock gate, at the first table entries."""
+    latches, gated = cell.all("latch"), "clock_gating_integrated_cell" in cell.attributes
+    if not latches and not gated:
         return []
-    enable, data = latches[0].get("enable"), latches[0].get("data_in")
-    vdd = float(library.get("nom_voltage"))
     rows = []
-    for timing in cell.named("pin", data).all("timing"):
-        kind = timing.get("timing_type")
-        label = {"setup_falling": f"setup, {data} before {enable} falling",
-                 "hold_falling": f"hold, {data} after {enable} falling"}.get(kind)
-        if label:
-            value = worst([timing.table("rise_constraint")[2][0][0], timing.table("fall_constraint")[2][0][0]])
-            rows.append((label, "ps", value * 1e3))
+    for pin in cell.all("pin"):
+        for timing in pin.all("timing"):
+            kind = re.fullmatch(r"(setup|hold)_(rising|falling)", timing.attributes.get("timing_type", ""))
+            if kind:
+                value = worst([timing.table("rise_constraint")[2][0][0], timing.table("fall_constraint")[2][0][0]])
+                order = "before" if kind.group(1) == "setup" else "after"
+                rows.append((f"{kind.group(1)}, {pin.arguments[0]} {order} {timing.get('related_pin')} {kind.group(2)}",
+                             "ps", value * 1e3))
+    for pin in cell.all("pin"):
+        for timing in pin.all("timing"):
+            if timing.get("timing_type") == "min_pulse_width":
+                widths = [(level, pulse(timing, kind)) for kind, level in (("rise_constraint", "high"), ("fall_constraint", "low"))]
+                if not any(width is not None for _, width in widths):
+                    raise CharacteriseError(f"min_pulse_width of {pin.arguments[0]} has no constraint table")
+                rows += [(f"minimum {pin.arguments[0]} {level} pulse", "ps", width * 1e3) for level, width in widths
+                         if width is not None]
+    vdd = float(library.get("nom_voltage"))
+    if gated:
+        return rows + gated_energy(cell, vdd)
+    enable, data = latches[0].get("enable"), latches[0].get("data_in")
     pin = cell.named("pin", enable)
-    for timing in pin.all("timing"):
-        if timing.get("timing_type") == "min_pulse_width":
-            rows.append((f"minimum {enable} high pulse", "ps", pulse(timing) * 1e3))
     own = float(pin.get("rise_capacitance")) * CAPACITANCE * vdd ** 2
     for power in pin.all("internal_power"):
         when = power.get("when")
@@ -84,6 +93,34 @@ def sequential_figures(library, cell):
         total = (passive(power, "rise_power") + passive(power, "fall_power")) * ENERGY + own
         rows.append((f"energy per {enable} cycle, {data} held at {level}", "fJ", total * 1e15))
     return rows
+
+
+def gate_pins(cell):
+    """The clock, enable and gated clock pin groups of a clock gate."""
+    roles = {role: [pin for pin in cell.all("pin") if pin.attributes.get(f"clock_gate_{role}_pin") == "true"]
+             for role in ("clock", "enable", "out")}
+    if any(len(pins) != 1 for pins in roles.values()):
+        raise CharacteriseError(f"{cell.arguments[0]}: a clock gate needs one clock, one enable and one out pin")
+    return roles["clock"][0], roles["enable"][0], roles["out"][0]
+
+
+def gated_energy(cell, vdd):
+    """Energy per clock cycle of a clock gate, gated off with the enable at 0 and gated on.
+
+    Each is the clock's rise plus fall internal energy, with the enable at 0 or through to the gated
+    clock, plus the clock pin's own charge, which the clock's driver takes from its supply."""
+    clock, enable, output = gate_pins(cell)
+    clock_name, enable_name = clock.arguments[0], enable.arguments[0]
+    own = float(clock.get("rise_capacitance")) * CAPACITANCE * vdd ** 2
+    off = [power for power in clock.all("internal_power") if power.get("when") == f"!{enable_name}"]
+    on = [power for power in output.all("internal_power") if power.get("related_pin") == clock_name]
+    if len(off) != 1 or len(on) != 1:
+        raise CharacteriseError(f"{cell.arguments[0]}: a clock gate needs one {clock_name} energy with {enable_name} "
+                                f"at 0 and one from {clock_name} to {output.arguments[0]}, not {len(off)} and {len(on)}")
+    gated_off = (passive(off[0], "rise_power") + passive(off[0], "fall_power")) * ENERGY + own
+    gated_on = (point(on[0].table("rise_power"))[0] + point(on[0].table("fall_power"))[0]) * ENERGY + own
+    return [(f"energy per {clock_name} cycle, gated off", "fJ", gated_off * 1e15),
+            (f"energy per {clock_name} cycle, gated on", "fJ", gated_on * 1e15)]
 
 
 def passive(power, kind):
@@ -95,12 +132,12 @@ def passive(power, kind):
     return values[STATED_SLEW if len(values) > 1 else 0]
 
 
-def pulse(timing):
-    """The least high pulse at the first clock slew."""
-    found = [group for group in timing.groups if group.kind == "rise_constraint"]
-    if len(found) != 1:
-        raise CharacteriseError(f"min_pulse_width of {timing.get('related_pin')} has {len(found)} rise_constraint tables")
-    return found[0].numbers("values")[0]
+def pulse(timing, kind):
+    """The least high (rise_constraint) or low (fall_constraint) pulse at the first clock slew, or None."""
+    found = [group for group in timing.groups if group.kind == kind]
+    if len(found) > 1:
+        raise CharacteriseError(f"min_pulse_width of {timing.get('related_pin')} has {len(found)} {kind} tables")
+    return found[0].numbers("values")[0] if found else None
 
 
 def sheet(name, libraries, peer, peer_library, sources):
@@ -115,7 +152,20 @@ def sheet(name, libraries, peer, peer_library, sources):
              "", f"# {name}", "",
              "## 1. Function", ""]
     latches = cell.all("latch")
-    if latches:
+    gated = "clock_gating_integrated_cell" in cell.attributes
+    if gated:
+        clock, enable, output = (pin.arguments[0] for pin in gate_pins(cell))
+        tables = cell.all("statetable")
+        if len(tables) != 1:
+            raise CharacteriseError(f"{name}: a clock gate needs one statetable, not {len(tables)}")
+        lines += [f"The cell is an integrated clock gate. A latch takes {enable} while {clock} is 0 and holds it while "
+                  f"{clock} is 1, and {output} is {clock} AND the latched enable, at every corner. The table below "
+                  "gives its Liberty statetable and state function.", "",
+                  "| statetable inputs | internal node | output state function |",
+                  "|-------------------|---------------|-----------------------|",
+                  f"| {tables[0].arguments[0]} | {tables[0].arguments[1]} | {output} = "
+                  f"`{cell.named('pin', output).get('state_function')}` |"]
+    elif latches:
         enable, data = latches[0].get("enable"), latches[0].get("data_in")
         lines += [f"The cell is a latch. Its output follows {data} while {enable} is 1 and holds its value while "
                   f"{enable} is 0, at every corner. The table below gives its Liberty latch group.", "",
@@ -141,6 +191,10 @@ def sheet(name, libraries, peer, peer_library, sources):
               f"Figures are read from the Liberty tables at an input slew of {slew * 1e3:g} ps and a load of "
               f"{load * 1e3:g} fF. Slews run from 20% to 80% and delays from 50% to 50%. Internal energy "
               "excludes the load's own CV2.", ""]
+    if gated:
+        lines += [f"Energy per {clock} cycle is {clock}'s internal energy of a rise and a fall, with {enable} at 0 when "
+                  f"gated off and through to {output} when gated on, plus {clock}'s rise capacitance times VDD squared, "
+                  f"which the clock's driver takes from its own supply. It leaves out the load on {output}.", ""]
     if peer:
         lines += [f"The kit cell {peer} was characterised by the same code on its own extracted netlist, "
                   "at the same point.", ""]

@@ -18,6 +18,7 @@ ENERGY_TEMPLATE     = "energy_template_5x5"
 CONSTRAINT_TEMPLATE = "constraint_template_2x2"
 PULSE_TEMPLATE      = "pulse_template_2"
 PASSIVE_TEMPLATE    = "passive_energy_template_5"
+STATE               = "IQ"         # internal node of a latch or a clock gate
 
 
 class LibertyError(CharacteriseError):
@@ -50,6 +51,7 @@ class Constraint:
 class Pulse:
     clock_slews: tuple
     high:        list      # seconds, least high pulse by clock slew
+    low:         list = None                                 # seconds, least low pulse, where one binds
 
 
 @dataclass
@@ -73,6 +75,7 @@ class Cell:
     leakage:  dict = field(default_factory=dict)             # when: watts
     physical: str = ""                                       # filler or tap for cells with no logic
     latch:    dict = None                                    # enable and data_in of a latch
+    clock_gate: dict = None                                  # enable, clock and output of a clock gate
 
 
 def _numbers(values, scale):
@@ -152,8 +155,21 @@ def _header(name, corner, generator):
     return lines
 
 
+def _gating(cell):
+    """The integrated clock gate's style, its latch as a statetable and the latched enable."""
+    gate = cell.clock_gate
+    rows = ", ".join(["L L : - : L", "L H : - : H", "H - : - : N"])
+    return ['    clock_gating_integrated_cell : "latch_posedge";',
+            f'    statetable ("{gate["clock"]} {gate["enable"]}", "{STATE}") {{', f'      table : "{rows}";', "    }",
+            f"    pin ({STATE}) {{", '      direction : "internal";', f'      internal_node : "{STATE}";', "    }"]
+
+
 def _cell(cell, slews, loads):
     lines = [f"  cell ({cell.name}) {{", f"    area : {cell.area:.6g};"]
+    roles = {}
+    if cell.clock_gate:
+        roles = {cell.clock_gate[role]: f"      clock_gate_{word}_pin : true;"
+                 for role, word in (("enable", "enable"), ("clock", "clock"), ("output", "out"))}
     if cell.physical:
         lines += ["    dont_touch : true;", "    dont_use : true;"]
         if cell.physical == "filler":
@@ -166,11 +182,15 @@ def _cell(cell, slews, loads):
                       f'      when : "{when}";', "    }"]
     else:
         lines.append("    cell_leakage_power : 0;")
+    if cell.clock_gate:
+        lines += _gating(cell)
     for pin in cell.inputs:
         mean = (pin.rise_capacitance + pin.fall_capacitance) / 2
         lines += [f"    pin ({pin.name}) {{", '      direction : "input";']
         if pin.clock:
             lines.append("      clock : true;")
+        if pin.name in roles:
+            lines.append(roles[pin.name])
         lines += [f"      capacitance : {mean / CAPACITANCE:.6g};",
                   f"      rise_capacitance : {pin.rise_capacitance / CAPACITANCE:.6g};",
                   f"      fall_capacitance : {pin.fall_capacitance / CAPACITANCE:.6g};",
@@ -185,6 +205,8 @@ def _cell(cell, slews, loads):
         if pin.pulse:
             lines += ["      timing () {", f'        related_pin : "{pin.name}";', "        timing_type : min_pulse_width;"]
             lines += _row("rise_constraint", PULSE_TEMPLATE, pin.pulse.clock_slews, pin.pulse.high, TIME, 8)
+            if pin.pulse.low:
+                lines += _row("fall_constraint", PULSE_TEMPLATE, pin.pulse.clock_slews, pin.pulse.low, TIME, 8)
             lines.append("      }")
         for power in pin.powers:
             lines += ["      internal_power () {", f'        when : "{power.when}";']
@@ -193,9 +215,12 @@ def _cell(cell, slews, loads):
             lines.append("      }")
         lines.append("    }")
     for pin in cell.outputs:
-        lines += [f"    pin ({pin.name}) {{", '      direction : "output";',
-                  f'      function : "{pin.function}";',
-                  f"      max_capacitance : {pin.max_capacitance / CAPACITANCE:.6g};"]
+        lines += [f"    pin ({pin.name}) {{", '      direction : "output";']
+        if pin.name in roles:
+            lines += [roles[pin.name], f'      state_function : "{pin.function}";']
+        else:
+            lines.append(f'      function : "{pin.function}";')
+        lines.append(f"      max_capacitance : {pin.max_capacitance / CAPACITANCE:.6g};")
         for result in pin.arcs:
             lines += ["      timing () {", f'        related_pin : "{result.arc.related}";',
                       f"        timing_sense : {result.arc.sense};", f"        timing_type : {result.kind};"]
@@ -209,7 +234,7 @@ def _cell(cell, slews, loads):
             lines.append("      }")
         lines.append("    }")
     if cell.latch:
-        lines += ["    latch (IQ, IQN) {", f'      enable : "{cell.latch["enable"]}";',
+        lines += [f"    latch ({STATE}, {STATE}N) {{", f'      enable : "{cell.latch["enable"]}";',
                   f'      data_in : "{cell.latch["data_in"]}";', "    }"]
     lines.append("  }")
     return lines

@@ -3,10 +3,12 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
 from adroit import liberty
+from adroit.liberty import STATE
 from adroit.cells import logic_cells
 from adroit.characterise import CharacteriseError, logic
 from adroit.characterise.cell import SUPPLIES
@@ -16,6 +18,7 @@ from adroit.lef import pin_directions
 
 TYPICAL   = "lib/adroit_tt_1p20V_25C.lib"
 GENERATOR = "python -m adroit.verilog"
+EDGES     = {"rising": "posedge", "falling": "negedge"}
 
 
 def stated(table):
@@ -25,20 +28,48 @@ def stated(table):
 
 
 def limits(pin, port):
-    """$setuphold of a data pin, each limit the worse of its two data edges at the first slews."""
+    """$setuphold of a data or enable pin, each limit the worse of its two edges at the first slews."""
     found = {}
     for timing in pin.all("timing"):
-        kind = timing.attributes.get("timing_type", "")
-        if kind in ("setup_falling", "hold_falling"):
-            found[kind] = (timing.get("related_pin"), worst([timing.table("rise_constraint")[2][0][0],
-                                                             timing.table("fall_constraint")[2][0][0]]))
+        kind = re.fullmatch(r"(setup|hold)_(rising|falling)", timing.attributes.get("timing_type", ""))
+        if kind:
+            found[kind.group(1)] = (kind.group(2), timing.get("related_pin"),
+                                    worst([timing.table("rise_constraint")[2][0][0], timing.table("fall_constraint")[2][0][0]]))
     if not found:
         return []
-    if set(found) != {"setup_falling", "hold_falling"} or found["setup_falling"][0] != found["hold_falling"][0]:
-        raise CharacteriseError(f"pin {port} needs a setup and a hold to the same falling enable")
-    related = found["setup_falling"][0]
-    return [f"        $setuphold(negedge {related}, {port}, {found['setup_falling'][1]:.3f}, "
-            f"{found['hold_falling'][1]:.3f});"]
+    if set(found) != {"setup", "hold"} or found["setup"][:2] != found["hold"][:2]:
+        raise CharacteriseError(f"pin {port} needs a setup and a hold to the same edge of one pin")
+    edge, related = found["setup"][:2]
+    return [f"        $setuphold({EDGES[edge]} {related}, {port}, {found['setup'][2]:.3f}, {found['hold'][2]:.3f});"]
+
+
+def widths(pin, port):
+    """$width of a clock pin's high and low pulses, at the first slew."""
+    found = []
+    for timing in pin.all("timing"):
+        if timing.attributes.get("timing_type") != "min_pulse_width":
+            continue
+        for kind, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+            tables = [group for group in timing.groups if group.kind == kind]
+            if len(tables) > 1:
+                raise CharacteriseError(f"min_pulse_width of {port} has {len(tables)} {kind} tables")
+            if tables:
+                found.append(f"        $width({edge} {port}, {tables[0].numbers('values')[0]:.3f});")
+    return found
+
+
+def gating(group, name):
+    """(clock, enable) of an integrated clock gate, whose latch is open while the clock is low."""
+    style = group.get("clock_gating_integrated_cell")
+    if style != "latch_posedge":
+        raise CharacteriseError(f"{name}: no model for clock gating style {style}")
+    found = {}
+    for role in ("clock", "enable"):
+        named = [pin.arguments[0] for pin in group.all("pin") if pin.attributes.get(f"clock_gate_{role}_pin") == "true"]
+        if len(named) != 1:
+            raise CharacteriseError(f"{name}: a clock gate needs one {role} pin, not {len(named)}")
+        found[role] = named[0]
+    return found["clock"], found["enable"]
 
 
 def model(name, library, source):
@@ -57,18 +88,22 @@ def model(name, library, source):
     for port in signals:
         lines.append(f"    {directions[port].lower():<6} {port};")
     latches = group.all("latch")
+    gated = "clock_gating_integrated_cell" in group.attributes
     assigns, paths, checks, point = [], [], [], None
     for port in signals:
         if directions[port] != "OUTPUT":
             continue
         pin = group.named("pin", port)
-        function = pin.get("function")
-        if latches and function == "IQ":
+        if gated:
+            clock, enable = gating(group, name)
+            assigns += [f"    reg {STATE};", "", "    always @(*)", f"        if (!{clock}) {STATE} = {enable};", "",
+                        f"    assign {port} = {logic.verilog(logic.parse(pin.get('state_function')))};"]
+        elif latches and pin.get("function") == STATE:
             enable, data = latches[0].get("enable"), latches[0].get("data_in")
-            assigns += ["    reg IQ;", "", "    always @(*)", f"        if ({enable}) IQ = {data};", "",
-                        f"    assign {port} = IQ;"]
+            assigns += [f"    reg {STATE};", "", "    always @(*)", f"        if ({enable}) {STATE} = {data};", "",
+                        f"    assign {port} = {STATE};"]
         else:
-            assigns.append(f"    assign {port} = {logic.verilog(logic.parse(function))};")
+            assigns.append(f"    assign {port} = {logic.verilog(logic.parse(pin.get('function')))};")
         for timing in pin.all("timing"):
             related = timing.get("related_pin")
             rise, slew, load = stated(timing.table("cell_rise"))
@@ -84,8 +119,8 @@ def model(name, library, source):
     if not assigns:
         raise CharacteriseError(f"{name} has no output in {source}")
     for port in signals:
-        if directions[port] == "INPUT" and latches:
-            checks += limits(group.named("pin", port), port)
+        if directions[port] == "INPUT" and (latches or gated):
+            checks += limits(group.named("pin", port), port) + widths(group.named("pin", port), port)
     lines += [""] + assigns
     if paths:
         lines += ["",

@@ -13,9 +13,9 @@ CELLS = {
 
 
 def logic_cells():
-    """Cells with a Liberty function or a latch, which are characterised and modelled."""
+    """Cells with a Liberty function, a latch or a clock gate, which are characterised and modelled."""
     return [name for name, module in CELLS.items()
-            if getattr(module, "FUNCTIONS", None) or getattr(module, "LATCH", None)]
+            if any(getattr(module, key, None) for key in ("FUNCTIONS", "LATCH", "CLOCK_GATE"))]
 
 
 def peers():

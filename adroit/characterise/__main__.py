@@ -11,7 +11,7 @@ from pathlib import Path
 
 from adroit import liberty
 from adroit.cells import CELLS
-from adroit.characterise import CharacteriseError, combinational, corners, logic, sequential
+from adroit.characterise import CharacteriseError, clockgate, combinational, corners, logic, sequential
 from adroit.characterise.cell import describe
 from adroit.characterise.grid import CONSTRAINT_SLEWS, STATED_LOAD, STATED_SLEW, Grid
 from adroit.characterise import spice
@@ -56,14 +56,14 @@ def views(names, extracted, peers):
             continue
         _, directions = pin_directions(f"cells/{name}.cdl", name)
         functions = getattr(module, "FUNCTIONS", {})
-        latch = getattr(module, "LATCH", None)
+        latch, gate = getattr(module, "LATCH", None), getattr(module, "CLOCK_GATE", None)
         logic_cells.append(describe(name, Path(extracted, f"{name}.spice"), directions, functions,
-                                    module.DRIVE, area, latch, getattr(module, "STORAGE", None)))
+                                    module.DRIVE, area, latch, getattr(module, "STORAGE", None), gate))
         peer = getattr(module, "PEER", "")
         if peers and peer:
             peer_cells.append(describe(peer, Path(extracted, f"{peer}.spice"), directions, functions,
                                        module.DRIVE, peer_area(peer, pdk_root()), latch,
-                                       getattr(module, "PEER_STORAGE", None)))
+                                       getattr(module, "PEER_STORAGE", None), gate))
     return logic_cells, physical, peer_cells
 
 
@@ -105,6 +105,16 @@ def jobs(cells, corner, runs, single):
                 found.append((cell, ("search", kind), folder / kind, single))
             found.append((cell, ("leakage",), folder / "leakage", single))
             continue
+        if cell.clock_gate:
+            _, clock, output = clockgate.pins(cell)
+            found.append((cell, ("clock",), folder / f"{clock}_{output}", single))
+            for pin, states in clockgate.held_states(cell).items():
+                for index, when in enumerate(states):
+                    found.append((cell, ("power", pin, when), folder / f"{pin}_power{index}", single))
+            for kind in clockgate.KINDS:
+                found.append((cell, ("search", kind), folder / kind, single))
+            found.append((cell, ("leakage",), folder / "leakage", single))
+            continue
         for arc in logic.arcs(cell.functions, cell.inputs):
             found.append((cell, ("arc", arc), folder / f"{arc.related}_{arc.output}", single))
         found.append((cell, ("leakage",), folder / "leakage", single))
@@ -120,6 +130,10 @@ def searches(kind, slews):
 def work(job, corner):
     cell, what, folder, single = job
     grid = grid_for(cell, single)
+    # Constraints are searched at the least load of the full grid, which a kit cell's point lacks.
+    load = Grid.for_drive(cell.drive).loads[0]
+    if cell.clock_gate:
+        return gate_work(cell, corner, what, grid, load, slews_for(single), folder)
     if what[0] == "leakage":
         return (sequential if cell.latch else combinational).leakage(cell, corner, folder)
     if what[0] == "arc":
@@ -128,9 +142,17 @@ def work(job, corner):
         return sequential.clock_arc(cell, corner, grid, folder)
     if what[0] == "power":
         return sequential.pin_power(cell, corner, grid, what[1], what[2], folder)
-    # Constraints are searched at the least load of the full grid, which a kit cell's point lacks.
-    load = Grid.for_drive(cell.drive).loads[0]
     return sequential.search(cell, corner, load, searches(what[1], slews_for(single)), folder)
+
+
+def gate_work(cell, corner, what, grid, load, slews, folder):
+    if what[0] == "clock":
+        return clockgate.clock_arc(cell, corner, grid, folder)
+    if what[0] == "power":
+        return clockgate.pin_power(cell, corner, grid, what[1], what[2], folder)
+    if what[0] == "search":
+        return clockgate.search(cell, corner, load, what[1], slews, folder)
+    return clockgate.leakage(cell, corner, folder)
 
 
 def key(what):
@@ -176,12 +198,39 @@ def assemble_latch(cell, results, single):
                         latch={"enable": enable, "data_in": data})
 
 
+def assemble_clock_gate(cell, results, single):
+    enable, clock, output = clockgate.pins(cell)
+    grid, slews = grid_for(cell, single), slews_for(single)
+    mine = {what: result for (name, what), result in results.items() if name == cell.name}
+    gated = mine["clock",]
+    powers = {pin: [mine["power", pin, when] for when in states] for pin, states in clockgate.held_states(cell).items()}
+    widths = {kind: [sequential.worst([value for item, value in mine["search", kind].items() if item.clock_slew == slew])
+                     for slew in slews] for kind in ("high", "low")}
+    enable_pin = liberty.InputPin(
+        enable, max(power.rise_capacitance for power in powers[enable]),
+        max(power.fall_capacitance for power in powers[enable]), grid.slews[-1],
+        constraints=[constraint("setup_rising", clock, mine["search", "setup"], slews),
+                     constraint("hold_rising", clock, mine["search", "hold"], slews)],
+        powers=powers[enable])
+    clock_pin = liberty.InputPin(
+        clock, max([gated.rise_capacitance] + [power.rise_capacitance for power in powers[clock]]),
+        max([gated.fall_capacitance] + [power.fall_capacitance for power in powers[clock]]), grid.slews[-1],
+        clock=True, pulse=liberty.Pulse(slews, widths["high"], widths["low"]), powers=powers[clock])
+    inputs = sorted([enable_pin, clock_pin], key=lambda pin: cell.inputs.index(pin.name))
+    outputs = [liberty.OutputPin(output, clockgate.function(cell), grid.loads[-1], [gated])]
+    return liberty.Cell(cell.name, cell.area, inputs, outputs, mine["leakage",],
+                        clock_gate={"enable": enable, "clock": clock, "output": output})
+
+
 def assemble(cells, results, single):
     """Liberty cells from the finished jobs of one corner."""
     written = []
     for cell in cells:
         if cell.latch:
             written.append(assemble_latch(cell, results, single))
+            continue
+        if cell.clock_gate:
+            written.append(assemble_clock_gate(cell, results, single))
             continue
         grid = grid_for(cell, single)
         arcs = [result for (name, what), result in results.items() if name == cell.name and what[0] == "arc"]

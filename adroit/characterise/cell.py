@@ -8,22 +8,24 @@ from pathlib import Path
 
 from adroit.characterise import CharacteriseError
 from adroit.characterise import logic
+from adroit.liberty import STATE
 
 SUPPLIES = ("VDD", "VSS")
 
 
 @dataclass(frozen=True)
 class CellView:
-    name:      str
-    netlist:   Path
-    ports:     tuple       # in the netlist's order
-    inputs:    tuple
-    outputs:   tuple
-    functions: dict        # output: parsed Liberty function
-    drive:     int
-    area:      float       # square micrometres
-    latch:     dict = None # enable, data_in and output pins of a latch
-    storage:   dict = None # inner net: its level as a function of the output
+    name:       str
+    netlist:    Path
+    ports:      tuple       # in the netlist's order
+    inputs:     tuple
+    outputs:    tuple
+    functions:  dict        # output: parsed Liberty function
+    drive:      int
+    area:       float       # square micrometres
+    latch:      dict = None # enable, data_in and output pins of a latch
+    storage:    dict = None # inner net: its level as a function of a latch's output or a clock gate's IQ
+    clock_gate: dict = None # enable, clock and output pins of a clock gate
 
 
 def subckt_ports(netlist, name):
@@ -38,7 +40,7 @@ def subckt_ports(netlist, name):
     raise CharacteriseError(f"{path} has no subcircuit {name}")
 
 
-def describe(name, netlist, directions, functions, drive, area, latch=None, storage=None):
+def describe(name, netlist, directions, functions, drive, area, latch=None, storage=None, clock_gate=None):
     """A cell view, checked against its netlist's ports and its functions' pins."""
     ports = subckt_ports(netlist, name)
     missing = [port for port in SUPPLIES if port not in ports]
@@ -53,6 +55,8 @@ def describe(name, netlist, directions, functions, drive, area, latch=None, stor
     parsed = {output: logic.parse(text) for output, text in functions.items()}
     if latch:
         return latch_view(name, netlist, ports, inputs, outputs, drive, area, latch, storage)
+    if clock_gate:
+        return clock_gate_view(name, netlist, ports, inputs, outputs, drive, area, clock_gate, storage)
     if set(parsed) != set(outputs):
         raise CharacteriseError(f"{name}: functions given for {sorted(parsed)}, outputs are {list(outputs)}")
     for output, function in parsed.items():
@@ -82,6 +86,25 @@ def latch_view(name, netlist, ports, inputs, outputs, drive, area, latch, storag
     if area <= 0:
         raise CharacteriseError(f"{name}: area must be positive, not {area}")
     return CellView(name, Path(netlist), ports, inputs, outputs, {}, drive, area, dict(latch), dict(storage))
+
+
+def clock_gate_view(name, netlist, ports, inputs, outputs, drive, area, gate, storage):
+    """A clock gate's view: enable and clock are its inputs, the gated clock its only output."""
+    missing = [key for key in ("enable", "clock", "output") if key not in gate]
+    if missing:
+        raise CharacteriseError(f"{name}: clock gate lacks {', '.join(missing)}")
+    if {gate["enable"], gate["clock"]} != set(inputs) or (gate["output"],) != outputs:
+        raise CharacteriseError(f"{name}: clock gate pins {gate} do not match inputs {list(inputs)} "
+                                f"and outputs {list(outputs)}")
+    if not storage:
+        raise CharacteriseError(f"{name}: a clock gate needs its storage nets for the leakage states")
+    for net, function in storage.items():
+        stray = logic.pins(logic.parse(function)) - {STATE}
+        if stray:
+            raise CharacteriseError(f"{name}: storage net {net} is given by {', '.join(sorted(stray))}, not by {STATE}")
+    if area <= 0:
+        raise CharacteriseError(f"{name}: area must be positive, not {area}")
+    return CellView(name, Path(netlist), ports, inputs, outputs, {}, drive, area, None, dict(storage), dict(gate))
 
 
 def node(port):

@@ -2,7 +2,7 @@
 # sequential.py    latch timing, constraints, energy and leakage
 # ------------------------------------------------------------------------------
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from adroit.characterise import CharacteriseError, logic, measure, spice
@@ -50,6 +50,10 @@ class Wave:
     def to(self, start, duration, level):
         self.edges.append((start, duration, level))
         return self
+
+    @property
+    def last(self):
+        return sorted(self.edges)[-1][2] if self.edges else self.level
 
     def points(self, vdd):
         found = [(0.0, self.level * vdd)]
@@ -266,46 +270,39 @@ def power_schedule(slew):
     return first, first + span, first + 2 * span
 
 
-def power_deck(cell, corner, grid, pin, levels, stored):
-    """The latch stores a level, then pin moves away from its level and back at each slew."""
-    enable, data = cell.latch["enable"], cell.latch["data_in"]
+def power_deck(cell, corner, grid, pin, setup):
+    """The set-up waves bring the cell to a state, then pin moves away from its level and back at each slew."""
     runs = []
     for index, slew in enumerate(grid.slews):
         first, second, stop = power_schedule(slew)
-        length, store = ramp(slew), ramp(STORE_SLEW)
-        if pin == enable:
-            waves = {enable: Wave(1).to(LEAD, store, 0).to(first, length, 1).to(second, length, 0),
-                     data: Wave(levels[data])}
-        else:
-            waves = {enable: Wave(1).to(LEAD, store, 0),
-                     data: Wave(stored).to(first, length, 1 - stored).to(second, length, stored)}
-        points = {pin: wave.points(corner.vdd) for pin, wave in waves.items()}
+        level = setup[pin].last
+        waves = {name: Wave(wave.level, list(wave.edges)) for name, wave in setup.items()}
+        waves[pin].to(first, ramp(slew), 1 - level).to(second, ramp(slew), level)
+        points = {name: wave.points(corner.vdd) for name, wave in waves.items()}
         runs.append(transient(points, {output: grid.loads[0] for output in cell.outputs}, stop,
                               step_for(slew, STORE_SLEW), f"s{index}", saved(cell)))
     return deck(cell, corner, f"{pin} energy", runs)
 
 
-def pin_power(cell, corner, grid, pin, when, folder):
-    levels, stored = held_states(cell, pin)[when]
+def held_power(cell, corner, grid, pin, when, setup, held, folder):
+    """Energy of pin moving and returning after the set-up waves, while each output in held keeps its level."""
     folder = Path(folder)
-    spice.run(power_deck(cell, corner, grid, pin, levels, stored), folder)
-    output = node(cell.latch["output"])
+    spice.run(power_deck(cell, corner, grid, pin, setup), folder)
+    level = setup[pin].last
     energies = {"rise": [], "fall": []}
     charges = {}
     for index, slew in enumerate(grid.slews):
         first, second, stop = power_schedule(slew)
         waves = spice.read_waveforms(folder / f"s{index}.txt")
         time, supply, feed = waves["time"], waves["i(vvdd)"], waves[f"i(v{node(pin)})"]
-        start_level = 0 if pin == cell.latch["enable"] else stored
-        for (edge, start, end) in ((("rise", "fall")[start_level], first, second),
-                                   (("fall", "rise")[start_level], second, stop)):
+        for (edge, start, end) in ((("rise", "fall")[level], first, second), (("fall", "rise")[level], second, stop)):
             where = f"{cell.name} {pin} {edge} with {when} at {corner.name}"
             still(waves, start, where)
             still(waves, end, where)
-            settled = measure.value_at(time, waves[f"v({output})"], end)
-            if not abs(settled - stored * corner.vdd) <= CORRECT * corner.vdd:
-                raise measure.MeasureError(f"{cell.name} {pin} {edge} with {when} at {corner.name}: "
-                                           f"the output moved to {settled:.3g} V")
+            for output, due in held.items():
+                settled = measure.value_at(time, waves[f"v({node(output)})"], end)
+                if not abs(settled - due * corner.vdd) <= CORRECT * corner.vdd:
+                    raise measure.MeasureError(f"{where}: {output} moved to {settled:.3g} V")
             energies[edge].append(-corner.vdd * measure.beyond_standing(time, supply, start, end))
             if index == 0:
                 charges[edge] = abs(measure.beyond_standing(time, feed, start, end))
@@ -313,29 +310,47 @@ def pin_power(cell, corner, grid, pin, when, folder):
                     charges["rise"] / corner.vdd, charges["fall"] / corner.vdd)
 
 
+def pin_power(cell, corner, grid, pin, when, folder):
+    """A latch's pin moving while its output holds the stored level, the data always at that level before."""
+    _, stored = held_states(cell, pin)[when]
+    enable, data = cell.latch["enable"], cell.latch["data_in"]
+    setup = {enable: Wave(1).to(LEAD, ramp(STORE_SLEW), 0), data: Wave(stored)}
+    return held_power(cell, corner, grid, pin, when, setup, {cell.latch["output"]: stored}, folder)
+
+
 # ------------------------------------------------------------------------------
 # Leakage
 # ------------------------------------------------------------------------------
 
+def storage_levels(cell, known):
+    """Levels of the storage nets, from the levels that their functions name."""
+    return {net: logic.evaluate(logic.parse(function), known) for net, function in cell.storage.items()}
+
+
 def leakage_states(cell):
-    """Every state of the pins and the stored level: (when, pin levels, stored level)."""
+    """Every state of a latch's pins and stored level: (when, pin levels, {net or output: level held})."""
     enable, data, output = cell.latch["enable"], cell.latch["data_in"], cell.latch["output"]
     found = []
     for level in (0, 1):
         found.append((f"{'' if level else '!'}{data}&{enable}&{'' if level else '!'}{output}",
-                      {data: level, enable: 1}, level))
+                      {data: level, enable: 1}, storage_levels(cell, {output: level}) | {output: level}))
     for data_level in (0, 1):
         for stored in (0, 1):
             found.append((f"{'' if data_level else '!'}{data}&!{enable}&{'' if stored else '!'}{output}",
-                          {data: data_level, enable: 0}, stored))
+                          {data: data_level, enable: 0}, storage_levels(cell, {output: stored}) | {output: stored}))
     return found
 
 
-def leakage_deck(cell, corner):
-    """One copy of the cell for each state, its storage nodes set, solved in one operating point."""
+def held_node(cell, net, index):
+    """The node of a held net in the leakage deck's copy index: an output at the top, an inner net inside."""
+    return f"{node(net)}{index}" if net in cell.outputs else f"xdut{index}.{node(net)}"
+
+
+def leakage_deck(cell, corner, states):
+    """One copy of the cell for each state, its held nets set, solved in one operating point."""
     lines = [f"* {cell.name} leakage at {corner.name}", spice.header(corner).rstrip(),
              f".include {Path(cell.netlist).resolve()}", "vvss vss 0 0"]
-    for index, (_, levels, stored) in enumerate(leakage_states(cell)):
+    for index, (_, levels, held) in enumerate(states):
         nodes = []
         for port in cell.ports:
             if port == "VSS":
@@ -348,32 +363,31 @@ def leakage_deck(cell, corner):
         lines.append(f"vvdd{index} vdd{index} 0 {corner.vdd:g}")
         for pin, level in levels.items():
             lines.append(f"v{node(pin)}{index} {node(pin)}{index} 0 {corner.vdd * level:g}")
-        for net, function in cell.storage.items():
-            level = logic.evaluate(logic.parse(function), {cell.latch["output"]: stored})
-            lines.append(f".nodeset v(xdut{index}.{node(net)})={corner.vdd * level:g}")
-        lines.append(f".nodeset v({node(cell.latch['output'])}{index})={corner.vdd * stored:g}")
+        lines += [f".nodeset v({held_node(cell, net, index)})={corner.vdd * level:g}" for net, level in held.items()]
     lines += [".control", "op"]
-    for index, (_, levels, _) in enumerate(leakage_states(cell)):
+    for index, (_, levels, held) in enumerate(states):
         terms = [f"{corner.vdd:g} * i(vvdd{index})"]
         terms += [f"{corner.vdd * level:g} * i(v{node(pin)}{index})" for pin, level in levels.items()]
-        output = f"v({node(cell.latch['output'])}{index})"
-        lines += [f"let power{index} = -({' + '.join(terms)})", f"print power{index}", f"print {output}"]
+        lines += [f"let power{index} = -({' + '.join(terms)})", f"print power{index}"]
+        for number, net in enumerate(held):
+            lines += [f"let held{index}_{number} = v({held_node(cell, net, index)})", f"print held{index}_{number}"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def leakage(cell, corner, folder):
-    """Static power in each state, {when: watts}; a state that the cell does not hold fails."""
-    log = spice.run(leakage_deck(cell, corner), folder)
-    every = leakage_states(cell)
-    output = node(cell.latch["output"])
-    names = [f"power{index}" for index in range(len(every))] + [f"v({output}{index})" for index in range(len(every))]
+def leakage(cell, corner, folder, states=None):
+    """Static power in each state, {when: watts}; a state whose held nets do not keep their levels fails."""
+    every = states or leakage_states(cell)
+    log = spice.run(leakage_deck(cell, corner, every), folder)
+    names = [f"power{index}" for index in range(len(every))]
+    names += [f"held{index}_{number}" for index, (_, _, held) in enumerate(every) for number in range(len(held))]
     printed = spice.read_printed(log, names)
     found = {}
-    for index, (when, _, stored) in enumerate(every):
-        level = printed[f"v({output}{index})"]
-        if not abs(level - stored * corner.vdd) <= CORRECT * corner.vdd:
-            raise measure.MeasureError(f"{cell.name} at {corner.name}: state {when} settled with {cell.latch['output']} at {level:.3g} V")
+    for index, (when, _, held) in enumerate(every):
+        for number, (net, level) in enumerate(held.items()):
+            volts = printed[f"held{index}_{number}"]
+            if not abs(volts - level * corner.vdd) <= CORRECT * corner.vdd:
+                raise measure.MeasureError(f"{cell.name} at {corner.name}: state {when} settled with {net} at {volts:.3g} V")
         watts = printed[f"power{index}"]
         if not watts > 0:
             raise measure.MeasureError(f"{cell.name} at {corner.name}: leakage in state {when} is {watts:.3g} W")
@@ -442,7 +456,7 @@ def stimulus(cell, search, value, vdd):
         stop = opened + value + clock_length / 2 + QUIET
         expected = Expected(f"v({node(output)})", new, True, opened - clock_length / 2, stop,
                             f"v({node(enable)})", "rise")
-        return points, stop, expected
+        return points, stop, (expected,)
     ahead = value if search.kind == "setup" else -value
     closed = LEAD + max(clock_length / 2, ahead + data_length / 2)
     moved = closed - ahead
@@ -454,10 +468,10 @@ def stimulus(cell, search, value, vdd):
                             f"v({node(data)})", search.edge)
     else:
         expected = Expected(f"v({node(output)})", old, False, 0.0, stop)
-    return points, stop, expected
+    return points, stop, (expected,)
 
 
-def search_deck(cell, corner, load, trials):
+def search_deck(cell, corner, load, trials, stimulus=stimulus):
     """One transient for each (search, value) pair."""
     runs = []
     for index, (search, value) in enumerate(trials):
@@ -467,49 +481,55 @@ def search_deck(cell, corner, load, trials):
     return deck(cell, corner, "constraint search", runs)
 
 
-def judge_trials(cell, corner, load, trials, settled, folder):
-    """Runs the trials in one ngspice process: [(passed, reason, delay or None)]."""
+def judge_trials(cell, corner, load, trials, settled, folder, stimulus=stimulus):
+    """Runs the trials in one ngspice process: [(passed, reason, delays)], a delay or None for each expectation.
+
+    An expectation that hangs on the run, such as one judged at a pulse's peak, is a function of the waveforms."""
     folder = Path(folder)
-    spice.run(search_deck(cell, corner, load, trials), folder)
+    spice.run(search_deck(cell, corner, load, trials, stimulus), folder)
     found = []
     for index, (search, value) in enumerate(trials):
         waves = spice.read_waveforms(folder / f"t{index}.txt")
-        _, _, expected = stimulus(cell, search, value, corner.vdd)
-        present(waves, [expected.output] + ([expected.trigger] if expected.moves else []))
-        delay = None
-        if expected.moves:
-            try:
-                source, target = due_change(waves, corner.vdd, expected)
-                delay = target - source
-            except measure.MeasureError:
-                delay = None
-            reference = settled.get(search, delay if delay is not None else 0.0)
-            expected = Expected(expected.output, expected.final, True, expected.start, expected.end,
-                                expected.trigger, expected.edge, reference)
-        passed, reason = judge(waves, corner.vdd, expected)
-        found.append((passed, reason, delay))
+        passed, reason, delays = True, "", []
+        for number, expected in enumerate(stimulus(cell, search, value, corner.vdd)[2]):
+            if callable(expected):
+                expected = expected(waves)
+            present(waves, [expected.output] + ([expected.trigger] if expected.moves else []))
+            delay = None
+            if expected.moves:
+                try:
+                    source, target = due_change(waves, corner.vdd, expected)
+                    delay = target - source
+                except measure.MeasureError:
+                    delay = None
+                reference = settled[search][number] if search in settled else delay if delay is not None else 0.0
+                expected = replace(expected, settled=reference)
+            delays.append(delay)
+            if passed:
+                passed, reason = judge(waves, corner.vdd, expected)
+        found.append((passed, reason, tuple(delays)))
     return found
 
 
-def search(cell, corner, load, every, folder):
+def search(cell, corner, load, every, folder, stimulus=stimulus):
     """Bisects every search to STEPS steps; {search: least passing value}."""
     folder = Path(folder)
     trials = [(item, item.high) for item in every] + [(item, item.low) for item in every]
-    results = judge_trials(cell, corner, load, trials, {}, folder / "bounds")
+    results = judge_trials(cell, corner, load, trials, {}, folder / "bounds", stimulus)
     settled = {}
-    for (item, value), (passed, reason, delay) in zip(trials, results):
+    for (item, value), (passed, reason, delays) in zip(trials, results):
         if value == item.high:
             if not passed:
                 raise ConstraintError(f"{cell.name} {item.name} at {corner.name}: the loose end "
                                       f"{value * 1e12:.1f} ps fails, {reason}")
-            settled[item] = delay if delay is not None else 0.0
+            settled[item] = tuple(0.0 if delay is None else delay for delay in delays)
         elif passed:
             raise ConstraintError(f"{cell.name} {item.name} at {corner.name}: the tight end "
                                   f"{value * 1e12:.1f} ps passes, so the search has no failing side")
     bounds = {item: [item.low, item.high] for item in every}
     for step in range(STEPS):
         trials = [(item, sum(bounds[item]) / 2) for item in every]
-        results = judge_trials(cell, corner, load, trials, settled, folder / f"step{step:02d}")
+        results = judge_trials(cell, corner, load, trials, settled, folder / f"step{step:02d}", stimulus)
         for (item, value), (passed, _, _) in zip(trials, results):
             bounds[item][1 if passed else 0] = value
     return {item: bounds[item][1] for item in every}
