@@ -62,18 +62,22 @@ def build(layout):
     en_drain, latch_supply, x_drain, gate_supply = (column[0] for column in nmos_latch)
     latch_end = gate_column + gate + t.contacted_end
 
-    # second clock inverter, NMOS at the outer edge and PMOS at the inner one
+    # second clock inverter at the inner band edges
     inverter = latch_end + r("Act.b")
     (clkn_column,), nmos_inverter = cell.stack(
-        inverter, t.nmos_bottom, f"{N_SMALL}n", contacts="11", anchor="bottom", ends="hh")
+        inverter, t.nmos_top - N_SMALL, f"{N_SMALL}n", contacts="11", anchor="bottom")
     _, pmos_inverter = cell.stack(inverter, t.pmos_bottom, f"{P_SMALL}n", contacts="11", anchor="top")
     clkp_drain, inverter_supply = (column[0] for column in nmos_inverter)
     inverter_end = inverter + 2 * t.contacted_end + t.gate_length
 
-    # first clock inverter and NAND, their CLK gates side by side on one supply
+    # first clock inverter and NAND, their CLK gates side by side on one supply, the NMOS
+    # raised as far as the CLK pad and landing allow, which shortens the CLK columns
+    clk_level = t.m1_tracks[2]
+    clk_landing = t.landing(t.m2_track(CLK_TRACK), clk_level)
+    nand_top = min(clk_landing[1] - space + r("Cnt.c"), clk_level - pad - r("Gat.d"), clk_level - contact - r("Cnt.e"))
     nand = inverter_end + r("Act.b")
     (clk_first, clk_second, en_gate), nmos_nand = cell.stack(
-        nand, t.nmos_bottom, f"{N_SMALL}n", ng=3, contacts="11-1", anchor="bottom",
+        nand, nand_top - N_SMALL, f"{N_SMALL}n", ng=3, contacts="11-1", anchor="bottom",
         lengths=GATE_LENGTHS, ends="hhhh")
     _, pmos_nand = cell.stack(nand, t.pmos_bottom, f"{P_SMALL}n", ng=3, contacts="1111", anchor="top")
     clkn_drain, clk_supply, gclkn_drain = (column[0] for column in nmos_nand)
@@ -118,15 +122,17 @@ def build(layout):
     clkp_split = en_low + half + space + contact
     jog = clkp_split + pad + r("Gat.b")
 
+    # CLKN from the first inverter to the second inverter's gate, centred between its contacts
+    clkn_join = (nmos_inverter[0][2] + pmos_inverter[0][1]) // 2
+    clkn_join -= clkn_join % grid
+
     # EN enters GatPoly right of the GATE column and runs over the inner PMOS
     en_riser = gate_column + gate + r("Gat.b") + pad
-    en_contact = clkp_level - half - space - contact - end
     en_wire = inner_pmos_top + r("Gat.c") + r("Gat.b")
 
-    # pins and the GCLKN lane on Metal1 tracks
+    # GATE pin on a Metal1 track, GCLKN just under the NAND's PMOS contacts
     gate_level = t.m1_tracks[3]
-    clk_level = t.m1_tracks[2]
-    gclkn_level = t.m1_tracks[2]
+    gclkn_level = pmos_nand[3][1] - space - half
 
     # --------------------------------------------------------------------------
     # GatPoly
@@ -147,20 +153,22 @@ def build(layout):
     cell.poly(split_left - gate, jog, split_right + gate, jog + t.gate_length)
 
     # clock columns across the middle, EN up to its wire
-    for x in (clkn_column, clk_first, clk_second):
-        poly(x, latch_low, clock_high)
-    poly(en_gate, latch_low, en_wire + t.gate_length)
+    poly(clkn_column, t.nmos_top + r("Gat.c"), clock_high)
+    for x in (clk_first, clk_second):
+        poly(x, nand_top + r("Gat.c"), clock_high)
+    poly(en_gate, nand_top + r("Gat.c"), en_wire + t.gate_length)
     poly(output_column, t.nmos_bottom + N_OUTPUT + r("Gat.c"), t.pmos_top - P_OUTPUT - r("Gat.c"))
 
     # CLK pad joining its two gates
     cell.poly(clk_first - gate, clk_level - pad, clk_second + gate, clk_level + pad)
 
-    # CLKN bar from the second inverter's gate under the CLKP strap
-    cell.poly(en_riser - pad, clkn_level - pad, clkn_column + flush + pad, clkn_level + pad)
+    # CLKN bar from the second inverter's gate under the CLKP drain
+    bar = t.nmos_top - N_SMALL - r("Gat.d")
+    cell.poly(en_riser - gate, bar - t.gate_length, clkn_column + gate, bar)
 
     # EN riser and wire over the inner PMOS
-    cell.poly(en_riser - pad, en_contact - pad, en_riser + pad, en_wire + t.gate_length)
-    cell.poly(en_riser - pad, en_wire, en_gate + gate, en_wire + t.gate_length)
+    poly(en_riser, en_low, en_wire + t.gate_length)
+    cell.poly(en_riser - gate, en_wire, en_gate + gate, en_wire + t.gate_length)
 
     # pads
     cell.poly_contact(x_column + flush, x_low, ends="vertical")
@@ -172,9 +180,9 @@ def build(layout):
     cell.poly_contact(split_right + flush, clkp_level, ends="vertical")
     cell.poly_contact(gate_column - flush, gate_level, ends="vertical")
     cell.poly_contact(en_riser, clkn_level, ends="vertical")
-    cell.poly_contact(clkn_column + flush, clkn_level, ends="vertical")
-    cell.poly_contact(en_riser, en_contact, ends="vertical")
-    cell.poly_contact(clk_supply, clk_level, ends="vertical")
+    cell.poly_contact(clkn_column + flush, clkn_join, ends="vertical")
+    cell.poly_contact(en_riser, en_low, ends="vertical")
+    cell.poly_contact(clk_supply, clk_level)
     cell.poly_contact(output_column - flush, gclkn_level, ends="vertical")
 
     # --------------------------------------------------------------------------
@@ -195,7 +203,7 @@ def build(layout):
     cell.metal(pmos_nand[3][0] - half, pmos_nand[3][1], pmos_nand[3][0] + half, t.height)
 
     # EN from its drains to the EN column, the low lane on to the riser
-    metal((en_drain, nmos_latch[0][1] + half), (en_drain, en_low), (en_riser, en_low), (en_riser, en_contact))
+    metal((en_drain, nmos_latch[0][1] + half), (en_drain, en_low), (en_riser, en_low))
     metal((en_drain, pmos_latch[0][2] - half), (en_drain, en_high), (en_column - flush, en_high))
 
     # X from the split drains to the EN inverter, the high side past the VDD contact
@@ -206,7 +214,7 @@ def build(layout):
 
     # CLKN from the first inverter to the second inverter's gate, then low to the right split gate
     cell.metal(clkn_drain - half, nmos_nand[0][1], clkn_drain + half, pmos_nand[0][2])
-    metal((clkn_drain, clkn_level), (clkn_column + flush, clkn_level))
+    metal((clkn_drain, clkn_join), (clkn_column + flush, clkn_join))
     metal((en_riser, clkn_level), (split_right + flush, clkn_level))
 
     # CLKP strap up to its lane, over the GATE column to both split gates
@@ -229,9 +237,8 @@ def build(layout):
     cell.pin("GATE", [(landing[0], landing[1], landing[2], landing[1] + least),
                       (gate_column - flush - half, landing[1], landing[2], landing[3])])
 
-    landing = t.landing(t.m2_track(CLK_TRACK), clk_level)
-    cell.pin("CLK", [(clk_supply - half, landing[1], landing[2], landing[1] + least)])
+    cell.pin("CLK", [(clk_supply - half, clk_landing[1], clk_landing[2], clk_landing[1] + least)])
 
-    landing = t.landing(t.m2_track(GCLK_TRACK), t.m1_tracks[3])
+    landing = t.landing(t.m2_track(GCLK_TRACK), t.m1_tracks[4])
     cell.pin("GCLK", [(gclk_drain - half, nmos_output[1][1], gclk_drain + half, pmos_output[1][2]), landing])
     return cell.finish()
