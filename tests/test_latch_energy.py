@@ -19,13 +19,12 @@ CLOCK = {"GATE": 1, "gn": -1, "g": 1}
 DEVICE = re.compile(r"^X\d+ (\S+) (\S+) (\S+) \S+ (sg13_lv_[np]mos) (.*)$", re.M)
 
 
-def weight(one, other):
-    """Charge per GATE cycle of a capacitance between two nets, in units of its capacitance times VDD."""
-    return abs(CLOCK.get(one, 0) - CLOCK.get(other, 0))
+def hand_switched_capacitance(text, clock=CLOCK):
+    """Capacitance that the supplies charge once per clock cycle, in farads, given how each clock net moves."""
+    def weight(one, other):
+        """Charge per cycle of a capacitance between two nets, in units of its capacitance times VDD."""
+        return abs(clock.get(one, 0) - clock.get(other, 0))
 
-
-def hand_switched_capacitance(text):
-    """Capacitance that the supplies charge once per GATE cycle, in farads."""
     total = 0.0
 
     # wiring, twice between nets that move opposite ways
@@ -39,14 +38,14 @@ def hand_switched_capacitance(text):
         overlap, oxide = OVERLAP[model]
 
         # gate over its channel between the overlaps, and over each side's overlap
-        if gate in CLOCK:
+        if gate in clock:
             total += EPSILON / oxide * width * (length - 2 * overlap)
             for side in (drain, source):
                 total += weight(gate, side) * EPSILON * overlap / oxide * width
 
         # junctions of the sides on a clock net, over the whole swing
         for side, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
-            if side not in CLOCK:
+            if side not in clock:
                 continue
             scale = {"f": 1e-15, "p": 1e-12}
             square = float(words[area][:-1]) * scale[words[area][-1]]

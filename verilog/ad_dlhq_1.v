@@ -22,6 +22,7 @@ module ad_dlhq_1 (D, GATE, Q);
         (D => Q) = (0.184, 0.226);
         (posedge GATE => (Q +: D)) = (0.259, 0.250);
         $setuphold(negedge GATE, D, 0.121, -0.019);
+        $width(posedge GATE, 0.148);
     endspecify
 endmodule
 `endcelldefine
