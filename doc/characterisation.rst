@@ -107,8 +107,8 @@ below. Each run starts with the enable high, so the DC operating point holds the
      - The greatest charge over VDD of those runs and of the data to output arc.
    * - leakage
      - One copy of the cell for each of the six states of data, enable and stored value, with
-       ``.nodeset`` on the storage net, solved in one DC operating point. A state whose output does
-       not settle within 10% of its level fails.
+       ``.nodeset`` on the storage net and the output, solved in one DC operating point. A state
+       whose output or storage net does not settle within 10% of its level fails.
 
 Setup, hold and pulse width come from a bisection of 12 steps between a value that must fail and
 one that must pass. The bracket is 2.5 ns wide plus the two edges, so the last step is under
@@ -123,20 +123,80 @@ one that must pass. The bracket is 2.5 ns wide plus the two edges, so the last s
 
 A bracket whose failing end passes, or whose passing end fails, stops the characterisation. A
 single setup or hold figure, in the datasheet or the Verilog ``$setuphold``, is the worse of the
-rising and falling data.
+rising and falling data. The Verilog ``$width`` gives each pulse width at the first enable slew.
 
 The datasheet's energy per enable cycle is the enable's ``rise_power`` plus ``fall_power`` with
 the data held, plus its ``rise_capacitance`` times VDD\ :sup:`2`, which is what the enable's driver
 takes from its own supply to charge the pin.
 
-5. Runs
+5. Clock gates
+==============
+
+A clock gate is described by its enable, clock and gated clock pins and by its storage nets, whose
+levels are functions of the latched enable ``IQ``. The latch is open while the clock is low, and
+the gated clock is the clock AND ``IQ``. Liberty marks the cell ``clock_gating_integrated_cell :
+"latch_posedge"``, gives the latch as a statetable on ``IQ`` and the gated clock as its
+``state_function``, and flags the three pins with ``clock_gate_enable_pin``,
+``clock_gate_clock_pin`` and ``clock_gate_out_pin``. adroit/characterise/clockgate.py measures the
+figures in the table below with the runs and the pass rule of section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Run
+   * - clock to gated clock
+     - The clock rises and falls with the enable at 1 on each point of the grid of section 2. The
+       arc is ``combinational`` and ``positive_unate``. A falling clock is also run after the
+       enable fell while the clock was high, when the opening latch takes the new enable too, and
+       the delay and slew of the slower fall are written. The fall energy is the one with the enable
+       at 1, since the other also carries the latch taking the enable.
+   * - setup and hold
+     - The enable moves before (``setup_rising``) or after (``hold_rising``) the clock rises. Tables
+       are 2 by 2, with the enable slew as ``index_1`` and the clock slew as ``index_2``, both 0.06
+       and 1.5 ns. ``rise_constraint`` is for a rising enable and ``fall_constraint`` for a falling
+       one. The edge must pass the new enable in setup and the old one in hold. An edge that
+       passes a 1 must raise the gated clock with its settled delay from the clock, and an edge
+       that passes a 0 must leave it within half swing of 0.
+   * - minimum high pulse
+     - The enable changes while the clock is low, then the clock rises and falls after a given
+       width. After a rising enable the gated clock must rise with its settled delay, come within
+       10% of VDD at its peak and fall with its settled delay. After a falling enable the gated
+       clock stays low at any width, so that case is run once at the width found and must hold
+       within half swing there. It is written as ``rise_constraint`` of a ``min_pulse_width``
+       group of the clock.
+   * - minimum low pulse
+     - The enable changes while the clock is high, then the clock falls and rises after a given
+       width. The rise must pass the new enable, by the rule of setup and hold. Both enable edges
+       are searched at each clock slew, and the greater width is written as ``fall_constraint``.
+   * - pin energy
+     - The enable is latched at 0, so the gated clock holds low. The clock moves and returns with
+       the enable at 0, and the enable moves and returns with the clock low and with it high. Each
+       is written as ``internal_power`` with its ``when`` condition, by input slew.
+   * - pin capacitance
+     - The greatest charge over VDD of the runs that move the pin.
+   * - leakage
+     - One copy of the cell for each of its six states, with ``.nodeset`` on the storage nets and
+       the gated clock. While the clock is low the open latch holds the enable's level, and while
+       it is high each enable level is run with each stored level. A state whose gated clock or
+       storage net does not settle within 10% of its level fails.
+
+Pulse widths below a whole edge use the clipped triangle of section 4, turned over for a low pulse.
+A clock gate's energy per clock cycle has two figures in the datasheet, each the clock's internal
+energy of a rise and a fall at the stated point plus the clock's ``rise_capacitance`` times
+VDD\ :sup:`2`. Gated off, the energy is the clock pin's own with the enable at 0. Gated on, it is
+that of the clock to gated clock arc, which leaves out the load's CV\ :sup:`2`.
+
+6. Runs
 =======
 
 One ngspice process, on one thread, runs each cell, corner and arc, and sweeps the grid and the
-side states inside one run. Leakage is one more process per cell and corner. A latch's setup,
-hold and pulse width searches each take one process per bisection step, which runs every table
-entry and data edge of that step. A pool of one worker per core runs the processes, each in its
-own folder under build/characterise, which is emptied before the run. An ngspice error, a missing
-or unreadable waveform, or an edge that does not cross a threshold stops the characterisation
-with the cell, arc and grid point named. ``make lib`` prints the ngspice processor time that each
-cell took over all corners.
+side states inside one run. Leakage is one more process per cell and corner. A latch's or clock
+gate's setup, hold and pulse width searches each take one process per bisection step, which runs
+every table entry and data edge of that step, and a clock gate's high pulse takes one more for the
+falling enable. A pool of one worker per core runs the processes, each in its own folder under
+build/characterise, which is emptied before the run. An ngspice error, a missing or unreadable
+waveform, or an edge that does not cross a threshold stops the characterisation with the cell, arc
+and grid point named. ``make lib`` prints the ngspice processor time that each cell took over all
+corners.

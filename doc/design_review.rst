@@ -80,8 +80,10 @@ The table below gives one row per finding of the design review. Severity is the 
        swing.
      - a unit test of the pass criterion on a recorded runt waveform in tests/cases, and signoff arcs
        on ad_icg_1
-     - exists for the pass rule, in tests/test_constraints.py with the runt of
-       tests/cases/constraint_runt_40pct.txt; ad_icg_1 not built yet
+     - exists, in tests/test_constraints.py with the runt of tests/cases/constraint_runt_40pct.txt,
+       in tests/test_clock_gate.py with the GCLK runts of tests/cases/icg_setup_runt_50p5pct.txt
+       and tests/cases/icg_high_peak_89p5pct.txt, and in signoff arcs, whose setup and hold items
+       of ad_icg_1 pass at tt and ss
    * - R7
      - A flip-flop that powers up with Q unlike the pattern's first D adds one capture to the energy
        window, and the logic check tries only one power-up state.
@@ -143,8 +145,11 @@ the cases in the form of section 1, with the pending row under Status.
        D changed in the opposite phase, and written to Liberty as min_pulse_width.
      - signoff arcs, which simulates each pulse width in Liberty at one grid point and 30% short
        of it
-     - exists for ad_dlhq_1, whose GATE high width signoff arcs judges at tt and ss; the other
-       sequential cells not built yet, row library:characterise:min_pulse_width
+     - exists for ad_dlhq_1, whose GATE high width signoff arcs judges at tt and ss, and for
+       ad_icg_1, whose CLK low width it judges at tt and ss. signoff does not simulate the CLK high
+       width of ad_icg_1, which by the cell's function stores nothing, so tests/test_clock_gate.py
+       covers that search's pass rule. The flip-flops not built yet, row
+       library:characterise:min_pulse_width
    * - S3
      - Liberty gives ad_dfflb_1 one CLK power from a single side state, although an edge with D
        unlike Q also switches the internal clock and the master, so a power tool bills idle and

@@ -29,7 +29,8 @@ The machine needs the tools below on PATH, and PDK_ROOT naming the folder that h
 | ngspice 45                 | the characteriser and the tests, with the kit's OSDI models |
 | signoff                    | the project's sign-off and its extraction; it runs KLayout, Magic, Netgen and ngspice |
 | OpenROAD-flow-scripts      | the routed block, from FLOW_HOME, with openroad, yosys and klayout on PATH |
-| OpenSTA (sta)              | a test that the latch's Liberty reads without a warning    |
+| OpenSTA (sta)              | tests that the latch's and the clock gate's Liberty read without a warning |
+| Icarus Verilog (iverilog)  | a test that the clock gate's Verilog model passes no glitch |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/adroit.toml` is signed off. While
 signoff/pending holds a row, the run ends in `SIGNOFF OPEN` and the library is not released.
@@ -69,7 +70,7 @@ as signoff loads them, so that signoff's arcs check simulates the very circuit t
 describe. One ngspice process runs each cell, corner and arc, and a pool of one worker per core
 runs them in folders under build/characterise. `make lib` prints the ngspice processor time of
 each cell. doc/characterisation.rst gives the method, with the setup, hold and pulse width
-searches of the latch.
+searches of the latch and the clock gate.
 
 ## 4. Layout
 
