@@ -76,7 +76,8 @@ def sequential_figures(library, cell):
     for pin in cell.all("pin"):
         for timing in pin.all("timing"):
             if timing.get("timing_type") == "min_pulse_width":
-                widths = [(level, pulse(timing, kind)) for kind, level in (("rise_constraint", "high"), ("fall_constraint", "low"))]
+                widths = [(level, pulse(timing, kind))
+                          for kind, level in (("rise_constraint", "high"), ("fall_constraint", "low"))]
                 if not any(width is not None for _, width in widths):
                     raise CharacteriseError(f"min_pulse_width of {pin.arguments[0]} has no constraint table")
                 rows += [(f"minimum {pin.arguments[0]} {level} pulse", "ps", width * 1e3) for level, width in widths
@@ -115,8 +116,9 @@ def gated_energy(cell, vdd):
     off = [power for power in clock.all("internal_power") if power.get("when") == f"!{enable_name}"]
     on = [power for power in output.all("internal_power") if power.get("related_pin") == clock_name]
     if len(off) != 1 or len(on) != 1:
-        raise CharacteriseError(f"{cell.arguments[0]}: a clock gate needs one {clock_name} energy with {enable_name} "
-                                f"at 0 and one from {clock_name} to {output.arguments[0]}, not {len(off)} and {len(on)}")
+        raise CharacteriseError(f"{cell.arguments[0]}: a clock gate needs one {clock_name} energy with "
+                                f"{enable_name} at 0 and one from {clock_name} to {output.arguments[0]}, "
+                                f"not {len(off)} and {len(on)}")
     gated_off = (passive(off[0], "rise_power") + passive(off[0], "fall_power")) * ENERGY + own
     gated_on = (point(on[0].table("rise_power"))[0] + point(on[0].table("fall_power"))[0]) * ENERGY + own
     return [(f"energy per {clock_name} cycle, gated off", "fJ", gated_off * 1e15),
@@ -192,9 +194,10 @@ def sheet(name, libraries, peer, peer_library, sources):
               f"{load * 1e3:g} fF. Slews run from 20% to 80% and delays from 50% to 50%. Internal energy "
               "excludes the load's own CV2.", ""]
     if gated:
-        lines += [f"Energy per {clock} cycle is {clock}'s internal energy of a rise and a fall, with {enable} at 0 when "
-                  f"gated off and through to {output} when gated on, plus {clock}'s rise capacitance times VDD squared, "
-                  f"which the clock's driver takes from its own supply. It leaves out the load on {output}.", ""]
+        lines += [f"Energy per {clock} cycle is {clock}'s internal energy of a rise and a fall, with {enable} at 0 "
+                  f"when gated off and through to {output} when gated on, plus {clock}'s rise capacitance times VDD "
+                  f"squared, which the clock's driver takes from its own supply. It leaves out the load on {output}.",
+                  ""]
     if peer:
         lines += [f"The kit cell {peer} was characterised by the same code on its own extracted netlist, "
                   "at the same point.", ""]

@@ -51,7 +51,7 @@ class Constraint:
 class Pulse:
     clock_slews: tuple
     high:        list      # seconds, least high pulse by clock slew
-    low:         list = None                                 # seconds, least low pulse, where one binds
+    low:         list = None   # seconds, least low pulse by clock slew, where one binds
 
 
 @dataclass
@@ -68,13 +68,13 @@ class InputPin:
 
 @dataclass
 class Cell:
-    name:     str
-    area:     float
-    inputs:   list = field(default_factory=list)
-    outputs:  list = field(default_factory=list)
-    leakage:  dict = field(default_factory=dict)             # when: watts
-    physical: str = ""                                       # filler or tap for cells with no logic
-    latch:    dict = None                                    # enable and data_in of a latch
+    name:       str
+    area:       float
+    inputs:     list = field(default_factory=list)
+    outputs:    list = field(default_factory=list)
+    leakage:    dict = field(default_factory=dict)           # when: watts
+    physical:   str = ""                                     # filler or tap for cells with no logic
+    latch:      dict = None                                  # enable and data_in of a latch
     clock_gate: dict = None                                  # enable, clock and output of a clock gate
 
 

@@ -33,8 +33,8 @@ def limits(pin, port):
     for timing in pin.all("timing"):
         kind = re.fullmatch(r"(setup|hold)_(rising|falling)", timing.attributes.get("timing_type", ""))
         if kind:
-            found[kind.group(1)] = (kind.group(2), timing.get("related_pin"),
-                                    worst([timing.table("rise_constraint")[2][0][0], timing.table("fall_constraint")[2][0][0]]))
+            edges = [timing.table(table)[2][0][0] for table in ("rise_constraint", "fall_constraint")]
+            found[kind.group(1)] = (kind.group(2), timing.get("related_pin"), worst(edges))
     if not found:
         return []
     if set(found) != {"setup", "hold"} or found["setup"][:2] != found["hold"][:2]:

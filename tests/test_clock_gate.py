@@ -7,12 +7,11 @@ from dataclasses import replace
 
 import pytest
 
-from adroit import liberty
 from adroit.characterise import CharacteriseError, clockgate, combinational, logic, measure, sequential, spice
 from adroit.characterise import __main__ as characterise
 from adroit.characterise.cell import CellView, describe
 from adroit.characterise.corners import Corner
-from adroit.characterise.grid import CONSTRAINT_SLEWS, Grid
+from adroit.characterise.grid import CONSTRAINT_SLEWS
 from adroit.characterise.sequential import STORE_SLEW, ConstraintError, PinPower, Search
 
 VDD    = 1.2
@@ -283,7 +282,7 @@ def test_clock_gate_view_refuses_a_wrong_description(netlist, gate, storage, mes
 # ------------------------------------------------------------------------------
 
 def made_up_results(rise_wider):
-    grid = Grid.for_drive(1)
+    """Finished jobs of a made-up clock gate whose low pulse is wider for one GATE edge."""
     tables = {kind: [[1e-10] * 5 for _ in range(5)] for kind in combinational.TABLES}
     arc = combinational.ArcResult(logic.Arc("CLK", "GCLK", "positive_unate", ()), tables, rise_capacitance=2.1e-15,
                                   fall_capacitance=1.9e-15)
@@ -303,12 +302,12 @@ def made_up_results(rise_wider):
                 wider = (item.edge == "rise") == rise_wider
                 found[item] = (130e-12 if wider else 110e-12) * (1 if item.clock_slew == SLEW else 4)
         results["search", kind] = found
-    return {(ICG.name, what): result for what, result in results.items()}, grid
+    return {(ICG.name, what): result for what, result in results.items()}
 
 
 @pytest.mark.parametrize("rise_wider", [True, False], ids=["rise_wider", "fall_wider"])
 def test_assembled_clock_gate_takes_the_greater_low_pulse_in_either_order(rise_wider):
-    results, _ = made_up_results(rise_wider)
+    results = made_up_results(rise_wider)
     cell = characterise.assemble_clock_gate(ICG, results, False)
     clock = next(pin for pin in cell.inputs if pin.name == "CLK")
     assert clock.pulse.low == pytest.approx([130e-12, 520e-12])

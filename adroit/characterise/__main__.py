@@ -204,8 +204,8 @@ def assemble_clock_gate(cell, results, single):
     mine = {what: result for (name, what), result in results.items() if name == cell.name}
     gated = mine["clock",]
     powers = {pin: [mine["power", pin, when] for when in states] for pin, states in clockgate.held_states(cell).items()}
-    widths = {kind: [sequential.worst([value for item, value in mine["search", kind].items() if item.clock_slew == slew])
-                     for slew in slews] for kind in ("high", "low")}
+    widths = {kind: [sequential.worst([value for item, value in mine["search", kind].items()
+                                       if item.clock_slew == slew]) for slew in slews] for kind in ("high", "low")}
     enable_pin = liberty.InputPin(
         enable, max(power.rise_capacitance for power in powers[enable]),
         max(power.fall_capacitance for power in powers[enable]), grid.slews[-1],

@@ -7,11 +7,11 @@ from pathlib import Path
 
 from adroit.characterise import CharacteriseError, logic, measure, sequential, spice
 from adroit.characterise.cell import node
-from adroit.characterise.combinational import ArcResult, measure_edge
+from adroit.characterise.combinational import TABLES, ArcResult, measure_edge
 from adroit.characterise.grid import LEAD, ramp, window
-from adroit.liberty import STATE
 from adroit.characterise.sequential import (PREPARE, QUIET, STORE_SLEW, ConstraintError, Expected, Search, Wave,
                                             present, pulse_points, still)
+from adroit.liberty import STATE
 
 KINDS = ("setup", "hold", "high", "low")     # constraint searches, high and low being CLK pulse widths
 
@@ -72,8 +72,7 @@ def clock_arc(cell, corner, grid, folder):
     spice.run(clock_deck(cell, corner, grid), folder)
     arc = logic.Arc(clock, output, "positive_unate", ((((enable, 1),), "rise"),))
     result = ArcResult(arc)
-    rows = {name: [[None] * len(grid.loads) for _ in grid.slews]
-            for name in ("cell_rise", "rise_transition", "rise_power", "cell_fall", "fall_transition", "fall_power")}
+    rows = {name: [[None] * len(grid.loads) for _ in grid.slews] for name in TABLES}
     for slew_index, load_index in grid.points():
         load = grid.loads[load_index]
         at = clock_schedule(grid.slews[slew_index], load, cell.drive)
@@ -83,7 +82,8 @@ def clock_arc(cell, corner, grid, folder):
                  "gated": ("fall", at["gated"], at["stop"])}
         found = {}
         for key, (edge, start, end) in edges.items():
-            where = f"{cell.name} {clock} {edge} to {output} {edge}{f' after {enable} fell' * (key == 'gated')} at {corner.name}"
+            after = f" after {enable} fell" if key == "gated" else ""
+            where = f"{cell.name} {clock} {edge} to {output} {edge}{after} at {corner.name}"
             try:
                 still(waves, start, where)
                 still(waves, end, where)
@@ -137,8 +137,9 @@ def leakage_states(cell):
                       sequential.storage_levels(cell, {STATE: level}) | {output: 0}))
     for level in (0, 1):
         for stored in (0, 1):
+            held = sequential.storage_levels(cell, {STATE: stored}) | {output: stored}
             found.append((f"{clock}&{'' if level else '!'}{enable}&{'' if stored else '!'}{output}",
-                          {clock: 1, enable: level}, sequential.storage_levels(cell, {STATE: stored}) | {output: stored}))
+                          {clock: 1, enable: level}, held))
     return found
 
 
@@ -182,7 +183,8 @@ def stimulus(cell, search, value, vdd):
         rises = LEAD + max(clock_length / 2, ahead + data_length / 2)
         moved = rises - ahead
         points = {clock: [(0.0, 0.0), (rises - clock_length / 2, 0.0), (rises + clock_length / 2, vdd)],
-                  enable: [(0.0, old * vdd), (moved - data_length / 2, old * vdd), (moved + data_length / 2, new * vdd)]}
+                  enable: [(0.0, old * vdd), (moved - data_length / 2, old * vdd),
+                           (moved + data_length / 2, new * vdd)]}
         stop = max(rises + clock_length / 2, moved + data_length / 2) + QUIET
         start = min(rises - clock_length / 2, moved - data_length / 2)
         passed = new if search.kind == "setup" else old
