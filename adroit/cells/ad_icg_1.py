@@ -5,8 +5,9 @@
 from math import isqrt
 
 from adroit.cells.builder import CellBuilder
+from adroit.tech.template import up
 
-SITES      = 16
+SITES      = 15
 CLASS      = "CORE"
 DRIVE      = 1
 PEER       = "sg13g2_lgcp_1"
@@ -20,13 +21,13 @@ PEER_STORAGE = {"int_GATE": "IQ", "net1": "!IQ"}
 # Floor plan
 # ------------------------------------------------------------------------------
 
-LATCH_LENGTHS = "-,-,0.35u,0.48u,0.35u,-"
+LATCH_LENGTHS = "-,-,0.18u,0.38u,0.35u,-"
 GATE_LENGTHS  = "-,-,0.38u,-"
 
 N_SMALL,  P_SMALL  = 300, 300
 N_OUTPUT, P_OUTPUT = 740, 1120
 
-GATE_TRACK, CLK_TRACK, GCLK_TRACK = 5, 10, 14     # Metal2 tracks of the pin landings
+GATE_TRACK = 4      # Metal2 track of the GATE landing
 
 
 def build(layout):
@@ -43,6 +44,10 @@ def build(layout):
     gate = t.gate_length // 2
     flush = pad - gate
     clear = r("Cnt.e") + contact
+
+    def least_length(width):
+        """Length of a Metal1 box of this width that holds the least area, M1.d."""
+        return up(-(-r("M1.d") * 1000 // width), grid)
 
     # wells, implants and rails
     cell.rails()
@@ -62,29 +67,36 @@ def build(layout):
     en_drain, latch_supply, x_drain, gate_supply = (column[0] for column in nmos_latch)
     latch_end = gate_column + gate + t.contacted_end
 
-    # second clock inverter at the inner band edges
-    inverter = latch_end + r("Act.b")
+    # second clock inverter at the inner band edges, clear of the pads beside the GATE column
+    en_riser = gate_column + gate + r("Gat.b") + pad
+    inverter = en_riser + pad + r("Gat.d")
     (clkn_column,), nmos_inverter = cell.stack(
         inverter, t.nmos_top - N_SMALL, f"{N_SMALL}n", contacts="11", anchor="bottom")
     _, pmos_inverter = cell.stack(inverter, t.pmos_bottom, f"{P_SMALL}n", contacts="11", anchor="top")
     clkp_drain, inverter_supply = (column[0] for column in nmos_inverter)
     inverter_end = inverter + 2 * t.contacted_end + t.gate_length
 
-    # first clock inverter and NAND, their CLK gates side by side on one supply, the NMOS
-    # raised as far as the CLK pad and landing allow, which shortens the CLK columns
-    clk_level = t.m1_tracks[2]
-    clk_landing = t.landing(t.m2_track(CLK_TRACK), clk_level)
-    nand_top = min(clk_landing[1] - space + r("Cnt.c"), clk_level - pad - r("Gat.d"), clk_level - contact - r("Cnt.e"))
+    # first clock inverter and NAND, their CLK gates side by side on one supply; the CLK
+    # landing takes the first Metal2 track clear of the CLKN strap, and the NMOS is raised
+    # as far as that landing allows, which shortens the CLK columns
     nand = inverter_end + r("Act.b")
+    clk_least = inverter_supply + 2 * wire + 2 * space + t.landing_width // 2
+    clk_track = -(-(clk_least - t.m2_offset) // t.site_width)
+    clk_level = t.m1_tracks[2]
+    clk_landing = t.landing(t.m2_track(clk_track), clk_level)
+    nand_top = min(clk_landing[1] - space + r("Cnt.c"), clk_level - pad - r("Gat.d"), clk_level - contact - r("Cnt.e"))
     (clk_first, clk_second, en_gate), nmos_nand = cell.stack(
         nand, nand_top - N_SMALL, f"{N_SMALL}n", ng=3, contacts="11-1", anchor="bottom",
         lengths=GATE_LENGTHS, ends="hhhh")
     _, pmos_nand = cell.stack(nand, t.pmos_bottom, f"{P_SMALL}n", ng=3, contacts="1111", anchor="top")
     clkn_drain, clk_supply, gclkn_drain = (column[0] for column in nmos_nand)
+    clkn_strap = min(clkn_drain, clk_landing[0] - space - half)
     nand_end = gclkn_drain + contact + r("Cnt.c")
 
-    # output inverter
-    output = nand_end + r("Act.b")
+    # output inverter at the right edge
+    output = cell.width - t.diffusion_inset - 2 * t.contacted_end - t.gate_length
+    if output < nand_end + r("Act.b"):
+        raise ValueError(f"ad_icg_1 needs more than {SITES} sites")
     (output_column,), nmos_output = cell.stack(
         output, t.nmos_bottom, f"{N_OUTPUT}n", contacts="**", anchor="bottom")
     _, pmos_output = cell.stack(
@@ -127,7 +139,6 @@ def build(layout):
     clkn_join -= clkn_join % grid
 
     # EN enters GatPoly right of the GATE column and runs over the inner PMOS
-    en_riser = gate_column + gate + r("Gat.b") + pad
     en_wire = inner_pmos_top + r("Gat.c") + r("Gat.b")
 
     # GATE pin on a Metal1 track, GCLKN just under the NAND's PMOS contacts
@@ -213,8 +224,10 @@ def build(layout):
     metal((x_drain, x_top), (descent, x_top), (descent, x_high), (x_column + flush, x_high))
 
     # CLKN from the first inverter to the second inverter's gate, then low to the right split gate
-    cell.metal(clkn_drain - half, nmos_nand[0][1], clkn_drain + half, pmos_nand[0][2])
-    metal((clkn_drain, clkn_join), (clkn_column + flush, clkn_join))
+    n_middle = (nmos_nand[0][1] + nmos_nand[0][2]) // 2
+    p_middle = (pmos_nand[0][1] + pmos_nand[0][2]) // 2
+    metal((clkn_drain, n_middle), (clkn_strap, n_middle), (clkn_strap, p_middle), (clkn_drain, p_middle))
+    metal((clkn_strap, clkn_join), (clkn_column + flush, clkn_join))
     metal((en_riser, clkn_level), (split_right + flush, clkn_level))
 
     # CLKP strap up to its lane, over the GATE column to both split gates
@@ -230,15 +243,15 @@ def build(layout):
     # Pins on track crossings
     # --------------------------------------------------------------------------
 
-    least = -(-r("M1.d") * 1000 // t.landing_width)
-    least += -least % grid
-
     landing = t.landing(t.m2_track(GATE_TRACK), gate_level)
-    cell.pin("GATE", [(landing[0], landing[1], landing[2], landing[1] + least),
+    cell.pin("GATE", [(landing[0], landing[1], landing[2], landing[1] + least_length(t.landing_width)),
                       (gate_column - flush - half, landing[1], landing[2], landing[3])])
 
-    cell.pin("CLK", [(clk_supply - half, clk_landing[1], clk_landing[2], clk_landing[1] + least)])
+    clk_right = clk_supply + contact + end
+    cell.pin("CLK", [(clk_landing[0], clk_landing[1], clk_right,
+                      clk_landing[1] + least_length(clk_right - clk_landing[0]))])
 
-    landing = t.landing(t.m2_track(GCLK_TRACK), t.m1_tracks[4])
+    gclk_track = round((gclk_drain - t.m2_offset) / t.site_width)
+    landing = t.landing(t.m2_track(gclk_track), t.m1_tracks[4])
     cell.pin("GCLK", [(gclk_drain - half, nmos_output[1][1], gclk_drain + half, pmos_output[1][2]), landing])
     return cell.finish()
