@@ -64,10 +64,6 @@ def build(layout):
     flush = pad - gate                             # pad centre from its gate, one edge flush
     clear = r("Cnt.e") + contact                   # poly contact centre from an Activ edge
 
-    def least_length(width):
-        """Length of a Metal1 box of this width that holds the least area, M1.d."""
-        return up(-(-r("M1.d") * 1000 // width), grid)
-
     # wells, implants and rails
     cell.rails()
 
@@ -141,7 +137,7 @@ def build(layout):
 
     # GATE pad just under its landing, which reaches down to the least Metal1 area
     gate_landing = t.landing(t.m2_track(GATE_TRACK), t.m1_tracks[5])
-    gate_bottom = gate_landing[3] - least_length(gate_landing[2] - gate_landing[0])
+    gate_bottom = gate_landing[3] - cell.least_length(gate_landing[2] - gate_landing[0])
     gate_level = max(clock_pmos_top + clear, gate_bottom + contact)
 
     # --------------------------------------------------------------------------
@@ -229,7 +225,7 @@ def build(layout):
                       (gate_pad - contact - end, gate_bottom, gate_landing[2], gate_level + contact)])
 
     # D widened along its track to the least Metal1 area, away from the G strap
-    d_width = least_length(d_landing[3] - d_landing[1])
+    d_width = cell.least_length(d_landing[3] - d_landing[1])
     cell.pin("D", [(d_landing[2] - d_width, d_landing[1], d_landing[2], d_landing[3])])
 
     landing = t.landing(t.m2_track(Q_TRACK), t.m1_tracks[3])

@@ -21,8 +21,20 @@ PEER_STORAGE = {"int_GATE": "IQ", "net1": "!IQ"}
 # Floor plan
 # ------------------------------------------------------------------------------
 
-LATCH_LENGTHS = "-,-,0.18u,0.38u,0.35u,-"
-GATE_LENGTHS  = "-,-,0.38u,-"
+# Four Activ chains, each an N and a P stack on shared gate columns
+#   latch     EN [X] VSS [EN] A2 [CLKP|CLKN] X [CLKN|CLKP] A1 [GATE] VSS
+#   inverter  CLKP [CLKN] VSS
+#   NAND      CLKN [CLK] VSS [CLK] A3 [EN] GCLKN, PMOS CLKN [CLK] VDD [CLK] GCLKN [EN] VDD
+#   output    VSS [GCLKN] GCLK
+# The latch is ad_dlhq_1's with the clock phases swapped, at the outer band edges. The
+# inverter and the NAND sit at the inner edges, where their gate columns are short, and
+# the two CLK gates share one supply diffusion and one pad. EN has to cross the clock
+# wires between the latch and the NAND, so it climbs into GatPoly beside the GATE column
+# and runs over the inner PMOS. CLKN reaches the latch through the inverter's gate and a
+# GatPoly bar under the CLKP drain.
+
+LATCH_LENGTHS = "-,-,0.18u,0.38u,0.35u,-"    # A1 holds the pads of the right split gate
+NAND_LENGTHS  = "-,-,0.38u,-"                # A3 as long as the contacted GCLKN above it
 
 N_SMALL,  P_SMALL  = 300, 300
 N_OUTPUT, P_OUTPUT = 740, 1120
@@ -42,12 +54,8 @@ def build(layout):
     contact = r("Cnt.a") // 2
     pad = t.poly_pad // 2
     gate = t.gate_length // 2
-    flush = pad - gate
-    clear = r("Cnt.e") + contact
-
-    def least_length(width):
-        """Length of a Metal1 box of this width that holds the least area, M1.d."""
-        return up(-(-r("M1.d") * 1000 // width), grid)
+    flush = pad - gate                             # pad centre from its gate, one edge flush
+    clear = r("Cnt.e") + contact                   # poly contact centre from an Activ edge
 
     # wells, implants and rails
     cell.rails()
@@ -65,38 +73,37 @@ def build(layout):
         lengths=LATCH_LENGTHS, ends="hhhhhh")
     x_column, en_column, split_left, split_right, gate_column = latch_gates
     en_drain, latch_supply, x_drain, gate_supply = (column[0] for column in nmos_latch)
-    latch_end = gate_column + gate + t.contacted_end
 
-    # second clock inverter at the inner band edges, clear of the pads beside the GATE column
-    en_riser = gate_column + gate + r("Gat.b") + pad
-    inverter = en_riser + pad + r("Gat.d")
+    # second clock inverter at the inner edges, clear of the pads beside the GATE column
+    riser = gate_column + gate + r("Gat.b") + pad
+    inverter = riser + pad + r("Gat.d")
     (clkn_column,), nmos_inverter = cell.stack(
         inverter, t.nmos_top - N_SMALL, f"{N_SMALL}n", contacts="11", anchor="bottom")
     _, pmos_inverter = cell.stack(inverter, t.pmos_bottom, f"{P_SMALL}n", contacts="11", anchor="top")
     clkp_drain, inverter_supply = (column[0] for column in nmos_inverter)
-    inverter_end = inverter + 2 * t.contacted_end + t.gate_length
 
-    # first clock inverter and NAND, their CLK gates side by side on one supply; the CLK
-    # landing takes the first Metal2 track clear of the CLKN strap, and the NMOS is raised
-    # as far as that landing allows, which shortens the CLK columns
-    nand = inverter_end + r("Act.b")
-    clk_least = inverter_supply + 2 * wire + 2 * space + t.landing_width // 2
+    # CLK landing on the first Metal2 track clear of the CLKN strap beside the inverter
+    clkn_least = inverter_supply + wire + space
+    clk_least = clkn_least + half + space + t.landing_width // 2
     clk_track = -(-(clk_least - t.m2_offset) // t.site_width)
     clk_level = t.m1_tracks[2]
     clk_landing = t.landing(t.m2_track(clk_track), clk_level)
-    nand_top = min(clk_landing[1] - space + r("Cnt.c"), clk_level - pad - r("Gat.d"), clk_level - contact - r("Cnt.e"))
+
+    # first clock inverter and NAND, the NMOS raised as far as the CLK pad and landing allow
+    nand = inverter + 2 * t.contacted_end + t.gate_length + r("Act.b")
+    nand_top = min(clk_landing[1] - space + r("Cnt.c"), clk_level - pad - r("Gat.d"),
+                   clk_level - contact - r("Cnt.e"))
     (clk_first, clk_second, en_gate), nmos_nand = cell.stack(
         nand, nand_top - N_SMALL, f"{N_SMALL}n", ng=3, contacts="11-1", anchor="bottom",
-        lengths=GATE_LENGTHS, ends="hhhh")
+        lengths=NAND_LENGTHS, ends="hhhh")
     _, pmos_nand = cell.stack(nand, t.pmos_bottom, f"{P_SMALL}n", ng=3, contacts="1111", anchor="top")
     clkn_drain, clk_supply, gclkn_drain = (column[0] for column in nmos_nand)
     clkn_strap = min(clkn_drain, clk_landing[0] - space - half)
-    nand_end = gclkn_drain + contact + r("Cnt.c")
 
     # output inverter at the right edge
     output = cell.width - t.diffusion_inset - 2 * t.contacted_end - t.gate_length
-    if output < nand_end + r("Act.b"):
-        raise ValueError(f"ad_icg_1 needs more than {SITES} sites")
+    if output < gclkn_drain + contact + r("Cnt.c") + r("Act.b"):
+        raise ValueError(f"ad_icg_1 does not fit in {SITES} sites")
     (output_column,), nmos_output = cell.stack(
         output, t.nmos_bottom, f"{N_OUTPUT}n", contacts="**", anchor="bottom")
     _, pmos_output = cell.stack(
@@ -106,10 +113,10 @@ def build(layout):
     # Activ edges and gate ends
     latch_nmos_top = t.nmos_bottom + N_SMALL
     latch_pmos_bottom = t.pmos_top - P_SMALL
-    inner_pmos_top = t.pmos_bottom + P_SMALL
     latch_low = latch_nmos_top + r("Gat.c")
     latch_high = latch_pmos_bottom - r("Gat.c")
-    clock_high = t.pmos_bottom - r("Gat.c")
+    inner_pmos_top = t.pmos_bottom + P_SMALL
+    inner_high = t.pmos_bottom - r("Gat.c")
 
     # --------------------------------------------------------------------------
     # Levels
@@ -119,30 +126,30 @@ def build(layout):
     x_low = max(latch_nmos_top + clear, nmos_latch[0][2] + space + contact + end)
     clkn_level = x_low
 
-    # X high and CLKP, as close under the latch's PMOS as a pad may stand
+    # X high and the CLKP pad, clear of the outer PMOS contacts
     x_high = min(latch_pmos_bottom - clear, pmos_latch[0][1] - space - contact - end)
     clkp_level = x_high
 
     # EN lanes, whose pads keep Gat.b to the X pads across the VSS diffusion
     across = (en_column - flush - pad) - (x_column + flush + pad)
-    apart = max(wire + space, t.poly_pad + isqrt(max(0, r("Gat.b") ** 2 - across ** 2)) + grid)
-    apart -= apart % grid
+    apart = max(wire + space, t.poly_pad + up(isqrt(max(0, r("Gat.b") ** 2 - across ** 2)) + 1, grid))
     en_low = x_low + apart
     en_high = x_high - apart
 
-    # CLKP pad of the left split gate just over the EN lane, the CLKN jog above it
+    # CLKP pad of the left split gate over the low EN lane, the CLKN jog above it
     clkp_split = en_low + half + space + contact
     jog = clkp_split + pad + r("Gat.b")
 
-    # CLKN from the first inverter to the second inverter's gate, centred between its contacts
+    # CLKN joins the inverter's gate between its contacts
     clkn_join = (nmos_inverter[0][2] + pmos_inverter[0][1]) // 2
     clkn_join -= clkn_join % grid
 
-    # EN enters GatPoly right of the GATE column and runs over the inner PMOS
+    # EN wire over the inner PMOS gates
     en_wire = inner_pmos_top + r("Gat.c") + r("Gat.b")
 
-    # GATE pin on a Metal1 track, GCLKN just under the NAND's PMOS contacts
-    gate_level = t.m1_tracks[3]
+    # GATE pin on track 3, the CLKP lane over it, GCLKN under the NAND's PMOS contacts
+    gate_landing = t.landing(t.m2_track(GATE_TRACK), t.m1_tracks[3])
+    clkp_lane = gate_landing[3] + space + half
     gclkn_level = pmos_nand[3][1] - space - half
 
     # --------------------------------------------------------------------------
@@ -163,23 +170,23 @@ def build(layout):
     poly(split_right, jog + t.gate_length + r("Gat.b"), latch_high)
     cell.poly(split_left - gate, jog, split_right + gate, jog + t.gate_length)
 
-    # clock columns across the middle, EN up to its wire
-    poly(clkn_column, t.nmos_top + r("Gat.c"), clock_high)
+    # inner columns, EN up to its wire
+    poly(clkn_column, t.nmos_top + r("Gat.c"), inner_high)
     for x in (clk_first, clk_second):
-        poly(x, nand_top + r("Gat.c"), clock_high)
+        poly(x, nand_top + r("Gat.c"), inner_high)
     poly(en_gate, nand_top + r("Gat.c"), en_wire + t.gate_length)
     poly(output_column, t.nmos_bottom + N_OUTPUT + r("Gat.c"), t.pmos_top - P_OUTPUT - r("Gat.c"))
 
-    # CLK pad joining its two gates
+    # CLK pad across both CLK gates
     cell.poly(clk_first - gate, clk_level - pad, clk_second + gate, clk_level + pad)
 
-    # CLKN bar from the second inverter's gate under the CLKP drain
+    # CLKN bar under the CLKP drain
     bar = t.nmos_top - N_SMALL - r("Gat.d")
-    cell.poly(en_riser - gate, bar - t.gate_length, clkn_column + gate, bar)
+    cell.poly(riser - gate, bar - t.gate_length, clkn_column + gate, bar)
 
-    # EN riser and wire over the inner PMOS
-    poly(en_riser, en_low, en_wire + t.gate_length)
-    cell.poly(en_riser - gate, en_wire, en_gate + gate, en_wire + t.gate_length)
+    # EN riser and wire
+    poly(riser, en_low, en_wire + t.gate_length)
+    cell.poly(riser - gate, en_wire, en_gate + gate, en_wire + t.gate_length)
 
     # pads
     cell.poly_contact(x_column + flush, x_low, ends="vertical")
@@ -189,10 +196,10 @@ def build(layout):
     cell.poly_contact(split_left + flush, clkp_split)
     cell.poly_contact(split_right + flush, clkn_level, ends="vertical")
     cell.poly_contact(split_right + flush, clkp_level, ends="vertical")
-    cell.poly_contact(gate_column - flush, gate_level, ends="vertical")
-    cell.poly_contact(en_riser, clkn_level, ends="vertical")
+    cell.poly_contact(gate_column - flush, t.m1_tracks[3])
+    cell.poly_contact(riser, clkn_level, ends="vertical")
+    cell.poly_contact(riser, en_low, ends="vertical")
     cell.poly_contact(clkn_column + flush, clkn_join, ends="vertical")
-    cell.poly_contact(en_riser, en_low, ends="vertical")
     cell.poly_contact(clk_supply, clk_level)
     cell.poly_contact(output_column - flush, gclkn_level, ends="vertical")
 
@@ -213,8 +220,8 @@ def build(layout):
         cell.metal(x - half, pmos[1], x + half, t.height)
     cell.metal(pmos_nand[3][0] - half, pmos_nand[3][1], pmos_nand[3][0] + half, t.height)
 
-    # EN from its drains to the EN column, the low lane on to the riser
-    metal((en_drain, nmos_latch[0][1] + half), (en_drain, en_low), (en_riser, en_low))
+    # EN from its drains to the EN column, low on to the riser
+    metal((en_drain, nmos_latch[0][1] + half), (en_drain, en_low), (riser, en_low))
     metal((en_drain, pmos_latch[0][2] - half), (en_drain, en_high), (en_column - flush, en_high))
 
     # X from the split drains to the EN inverter, the high side past the VDD contact
@@ -223,16 +230,17 @@ def build(layout):
     metal((x_drain, nmos_latch[2][1] + half), (x_drain, x_low), (x_column + flush, x_low))
     metal((x_drain, x_top), (descent, x_top), (descent, x_high), (x_column + flush, x_high))
 
-    # CLKN from the first inverter to the second inverter's gate, then low to the right split gate
+    # CLKN from the first inverter to the second's gate, and from the bar to the right split gate
     n_middle = (nmos_nand[0][1] + nmos_nand[0][2]) // 2
     p_middle = (pmos_nand[0][1] + pmos_nand[0][2]) // 2
     metal((clkn_drain, n_middle), (clkn_strap, n_middle), (clkn_strap, p_middle), (clkn_drain, p_middle))
     metal((clkn_strap, clkn_join), (clkn_column + flush, clkn_join))
-    metal((en_riser, clkn_level), (split_right + flush, clkn_level))
+    metal((riser, clkn_level), (split_right + flush, clkn_level))
 
-    # CLKP strap up to its lane, over the GATE column to both split gates
-    metal((clkp_drain, nmos_inverter[0][1] + half), (clkp_drain, clkp_level), (x_drain, clkp_level),
+    # CLKP over the GATE pin to both split gates
+    metal((clkp_drain, nmos_inverter[0][1] + half), (clkp_drain, clkp_lane), (x_drain, clkp_lane),
           (x_drain, clkp_split), (split_left + flush, clkp_split))
+    metal((split_right + flush, clkp_lane), (split_right + flush, clkp_level))
 
     # GCLKN from the NAND's drains to the output gate
     metal((pmos_nand[2][0], pmos_nand[2][1] + half), (pmos_nand[2][0], gclkn_level),
@@ -243,15 +251,16 @@ def build(layout):
     # Pins on track crossings
     # --------------------------------------------------------------------------
 
-    landing = t.landing(t.m2_track(GATE_TRACK), gate_level)
-    cell.pin("GATE", [(landing[0], landing[1], landing[2], landing[1] + least_length(t.landing_width)),
-                      (gate_column - flush - half, landing[1], landing[2], landing[3])])
+    # GATE widened along its track to the least Metal1 area, away from the EN riser
+    right = max(gate_landing[2], gate_column - flush + contact + end)
+    left = min(gate_landing[0], right - cell.least_length(gate_landing[3] - gate_landing[1]))
+    cell.pin("GATE", [(left, gate_landing[1], right, gate_landing[3])])
 
-    clk_right = clk_supply + contact + end
-    cell.pin("CLK", [(clk_landing[0], clk_landing[1], clk_right,
-                      clk_landing[1] + least_length(clk_right - clk_landing[0]))])
+    # CLK up from its landing to the least Metal1 area
+    left = min(clk_landing[0], clk_supply - contact - end)
+    right = max(clk_landing[2], clk_supply + contact + end)
+    cell.pin("CLK", [(left, clk_landing[1], right, clk_landing[1] + cell.least_length(right - left))])
 
-    gclk_track = round((gclk_drain - t.m2_offset) / t.site_width)
-    landing = t.landing(t.m2_track(gclk_track), t.m1_tracks[4])
+    landing = t.landing(t.m2_track(round((gclk_drain - t.m2_offset) / t.site_width)), t.m1_tracks[4])
     cell.pin("GCLK", [(gclk_drain - half, nmos_output[1][1], gclk_drain + half, pmos_output[1][2]), landing])
     return cell.finish()

@@ -6,6 +6,7 @@ import klayout.db as db
 
 from adroit.pcells.primitives import box, place, stack_shapes, template
 from adroit.pcells.values import length, length_list
+from adroit.tech.template import up
 
 
 class CellBuilder:
@@ -84,6 +85,11 @@ class CellBuilder:
             if x1 != x2 and y1 != y2:
                 raise ValueError(f"{name} wire from {x1}, {y1} to {x2}, {y2} is not Manhattan")
             self.shape(name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def least_length(self, width):
+        """Length of a Metal1 box of this width that holds the least area, M1.d."""
+        rules = self.template.rules
+        return up(-(-rules.nm("M1.d") * 1000 // width), rules.grid_nm)
 
     def pin(self, name, boxes):
         """Metal1 boxes of a port, with the kit's pin purpose and a label on the first."""
