@@ -22,4 +22,5 @@ ad_inv_1   klayout.db  not tried
 ad_tap     klayout.db  not tried
 ad_fill_1  klayout.db  not tried
 ad_dlhq_1  klayout.db  not tried
+ad_icg_1   klayout.db  not tried
 =========  ==========  =================

@@ -9,6 +9,7 @@ import klayout.db as db
 import pytest
 
 from adroit import lef, views
+from adroit.cells import CELLS
 
 CDL = Path(__file__).parent.parent / "cells" / "ad_inv_1.cdl"
 
@@ -131,6 +132,48 @@ def test_site(tmp_path, template):
     path = tmp_path / "site.lef"
     lef.write_site(path, template)
     assert "  SIZE 0.48 BY 3.36 ;" in path.read_text().splitlines()
+
+
+# ------------------------------------------------------------------------------
+# Every cell of the library
+# ------------------------------------------------------------------------------
+
+def landings_covered(port, template, width):
+    """Via1 landings on track crossings that lie wholly inside a pin's Metal1."""
+    found = []
+    for site in range(width // template.site_width):
+        for track in template.m1_tracks:
+            landing = db.Region(db.Box(*template.landing(template.m2_track(site), track)))
+            if (landing - port).is_empty():
+                found.append((site, track))
+    return found
+
+
+@pytest.fixture(scope="module")
+def abstracts(tmp_path_factory, template):
+    folder = tmp_path_factory.mktemp("cells")
+    return {name: lef.Abstract(views.write_gds(name, folder), name, template) for name in CELLS}
+
+
+@pytest.mark.parametrize("name", list(CELLS))
+def test_cell_width_is_its_sites(abstracts, template, name):
+    assert abstracts[name].box.width() == CELLS[name].SITES * template.site_width
+
+
+@pytest.mark.parametrize("name", list(CELLS))
+def test_signal_pins_cover_a_landing(abstracts, template, name):
+    abstract = abstracts[name]
+    for pin, port in abstract.ports.items():
+        if pin not in lef.SUPPLIES:
+            assert landings_covered(port, template, abstract.box.width()), f"{name} pin {pin}"
+
+
+def test_pin_just_short_of_a_landing(template):
+    landing = template.landing(template.m2_track(0), template.m1_tracks[2])
+    port = db.Region(db.Box(*landing))
+    assert landings_covered(port, template, template.site_width) == [(0, template.m1_tracks[2])]
+    short = db.Region(db.Box(landing[0] + 5, landing[1], landing[2], landing[3]))
+    assert landings_covered(short, template, template.site_width) == []
 
 
 # ------------------------------------------------------------------------------

@@ -9,12 +9,13 @@ devices sg13_lv_nmos and sg13_lv_pmos, and are drawn in Python with klayout.db.
 The library holds the cells below. signoff/pending lists every cell of the plan that is not drawn
 yet.
 
-| cell      | function                               | width (sites) |
-|-----------|----------------------------------------|---------------|
-| ad_inv_1  | Y = !A                                 | 3             |
-| ad_tap    | ties NWell to VDD and substrate to VSS | 2             |
-| ad_fill_1 | rails and wells only                   | 1             |
-| ad_dlhq_1 | latch, Q follows D while GATE = 1      | 12            |
+| cell      | function                                              | width (sites) |
+|-----------|-------------------------------------------------------|---------------|
+| ad_inv_1  | Y = !A                                                | 3             |
+| ad_tap    | ties NWell to VDD and substrate to VSS                | 2             |
+| ad_fill_1 | rails and wells only                                  | 1             |
+| ad_dlhq_1 | latch, Q follows D while GATE = 1                     | 12            |
+| ad_icg_1  | clock gate, GCLK = CLK & EN, EN latched while CLK = 0 | 15            |
 
 The row template, with every number and the rule it follows, is in doc/template.rst.
 
