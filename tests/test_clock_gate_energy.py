@@ -40,3 +40,8 @@ def test_gated_off_energy_near_switched_capacitance():
     assert simulated == pytest.approx(estimate, rel=0.30)
     assert not 0.70 < 2 * simulated / estimate < 1.30
     assert not 0.70 < simulated / (2 * estimate) < 1.30
+
+
+def test_estimate_by_numbers():
+    """The hand figure of ad_icg_1 is 10.31 fF, 3.09 fF of it wiring."""
+    assert hand_switched_capacitance(NETLIST.read_text(), CLOCK) == pytest.approx(10.31e-15, rel=0.02)

@@ -12,7 +12,7 @@ The cell is an integrated clock gate. A latch takes GATE while CLK is 0 and hold
 
 ## 2. Pins
 
-The cell is 16 sites wide. Its pins are listed in the schematic's order.
+The cell is 15 sites wide. Its pins are listed in the schematic's order.
 
 | pin | direction |
 |-----|-----------|
@@ -32,21 +32,21 @@ The kit cell sg13g2_lgcp_1 was characterised by the same code on its own extract
 
 | figure | unit | ad_icg_1 tt | ad_icg_1 ss | sg13g2_lgcp_1 tt | own over kit, tt |
 |--------|------|-------------|-------------|------------------|------------------|
-| area | um2 | 25.8 | 25.8 | 27.22 | 0.95 |
-| GATE capacitance | fF | 1.242 | 1.2 | 3.026 | 0.41 |
-| CLK capacitance | fF | 2.249 | 2.165 | 5.222 | 0.43 |
-| delay, CLK to GCLK rising | ps | 139.1 | 217 | 113.5 | 1.22 |
-| delay, CLK to GCLK falling | ps | 133.5 | 200.8 | 99.48 | 1.34 |
-| slew, CLK to GCLK rising | ps | 65.04 | 102.2 | 59.71 | 1.09 |
-| slew, CLK to GCLK falling | ps | 53.94 | 88.05 | 45.91 | 1.17 |
-| internal energy, CLK to GCLK rise plus fall | fJ | 18.95 | 15.37 | 29.93 | 0.63 |
-| setup, GATE before CLK rising | ps | 154.9 | 259.2 | 97.13 | 1.59 |
-| hold, GATE after CLK rising | ps | -63.96 | -106.5 | -26.48 | 2.42 |
-| minimum CLK high pulse | ps | 109.4 | 161.5 | 84.38 | 1.30 |
-| minimum CLK low pulse | ps | 210.9 | 347.4 | 137.1 | 1.54 |
-| energy per CLK cycle, gated off | fJ | 12.06 | 9.711 | 25 | 0.48 |
-| energy per CLK cycle, gated on | fJ | 22.21 | 17.91 | 37.48 | 0.59 |
-| leakage, mean of input states | pW | 164.4 | 811.1 | 362.2 | 0.45 |
+| area | um2 | 24.19 | 24.19 | 27.22 | 0.89 |
+| GATE capacitance | fF | 1.331 | 1.29 | 3.026 | 0.44 |
+| CLK capacitance | fF | 2.269 | 2.185 | 5.222 | 0.43 |
+| delay, CLK to GCLK rising | ps | 139.2 | 217.3 | 113.5 | 1.23 |
+| delay, CLK to GCLK falling | ps | 133.4 | 200.7 | 99.48 | 1.34 |
+| slew, CLK to GCLK rising | ps | 65.02 | 102.2 | 59.71 | 1.09 |
+| slew, CLK to GCLK falling | ps | 53.89 | 88.03 | 45.91 | 1.17 |
+| internal energy, CLK to GCLK rise plus fall | fJ | 19.01 | 15.41 | 29.93 | 0.64 |
+| setup, GATE before CLK rising | ps | 152.9 | 255.2 | 97.13 | 1.57 |
+| hold, GATE after CLK rising | ps | -60.93 | -101.5 | -26.48 | 2.30 |
+| minimum CLK high pulse | ps | 110.1 | 162.2 | 84.38 | 1.30 |
+| minimum CLK low pulse | ps | 211.6 | 347.4 | 137.1 | 1.54 |
+| energy per CLK cycle, gated off | fJ | 12.16 | 9.796 | 25 | 0.49 |
+| energy per CLK cycle, gated on | fJ | 22.3 | 17.98 | 37.48 | 0.59 |
+| leakage, mean of input states | pW | 164.4 | 811 | 362.2 | 0.45 |
 
 ## 4. Aims
 
@@ -54,9 +54,9 @@ The design aimed at the bounds below, at tt. A bound on a share is taken against
 
 | figure | aim | tt | met |
 |--------|-----|----|-----|
-| area | under 27.216 um2 | 25.8 um2 | yes |
-| CLK capacitance | under 2.5 fF | 2.249 fF | yes |
-| energy per CLK cycle, gated off | under 40% of sg13g2_lgcp_1 | 48% | no, a miss |
+| area | under 27.216 um2 | 24.19 um2 | yes |
+| CLK capacitance | under 2.5 fF | 2.269 fF | yes |
+| energy per CLK cycle, gated off | under 40% of sg13g2_lgcp_1 | 49% | no, a miss |
 
 ## 5. Source
 
