@@ -11,7 +11,7 @@ from adroit.characterise import CharacteriseError, clockgate, combinational, log
 from adroit.characterise import __main__ as characterise
 from adroit.characterise.cell import CellView, describe
 from adroit.characterise.corners import Corner
-from adroit.characterise.grid import CONSTRAINT_SLEWS
+from adroit.characterise.grid import CONSTRAINT_SLEWS, Grid
 from adroit.characterise.sequential import STORE_SLEW, ConstraintError, PinPower, Search
 
 VDD    = 1.2
@@ -310,9 +310,72 @@ def test_assembled_clock_gate_takes_the_greater_low_pulse_in_either_order(rise_w
     results = made_up_results(rise_wider)
     cell = characterise.assemble_clock_gate(ICG, results, False)
     clock = next(pin for pin in cell.inputs if pin.name == "CLK")
-    assert clock.pulse.low == pytest.approx([130e-12, 520e-12])
-    assert clock.rise_capacitance == pytest.approx(2.3e-15) and clock.fall_capacitance == pytest.approx(1.9e-15)
+    assert clock.pulse.low == pytest.approx([130e-12, 520e-12], rel=1e-6, abs=0)
+    assert clock.rise_capacitance == pytest.approx(2.3e-15, rel=1e-6, abs=0)
+    assert clock.fall_capacitance == pytest.approx(1.9e-15, rel=1e-6, abs=0)
     assert [pin.name for pin in cell.inputs] == ["GATE", "CLK"] and cell.clock_gate == GATE
     enable = cell.inputs[0]
     assert [constraint.kind for constraint in enable.constraints] == ["setup_rising", "hold_rising"]
     assert cell.outputs[0].function == "CLK&IQ"
+
+
+# ------------------------------------------------------------------------------
+# Clock to gated clock takes the slower fall and the fall energy with GATE at 1
+# ------------------------------------------------------------------------------
+
+POINT = Grid((SLEW,), (12e-15,))
+BUMP  = 80e-12         # currents flow this long about an edge's 50% point, clear of every window's ends
+
+
+def ramp_at(time, edges, level):
+    """The level of straight ramps (50% point, duration, new level) at a time, from a first level."""
+    for middle, duration, new in edges:
+        if time >= middle + duration / 2:
+            level = new
+        elif time > middle - duration / 2:
+            return level + (new - level) * (time - middle + duration / 2) / duration
+    return level
+
+
+def clock_waves(delay_fall, delay_gated):
+    """A run of the clock arc's schedule in which GCLK follows each CLK edge after the given delays.
+
+    VDD gives 10 uA while GCLK falls with GATE at 1 and 30 uA after GATE fell, and CLK's source
+    gives 2 uA about its rise and 3 uA and 4 uA about the two falls that are measured."""
+    at = clockgate.clock_schedule(SLEW, 12e-15, 1)
+    length = SLEW / 0.6
+    half = length / 2
+    clk = [(at["rise"] + half, length, 1), (at["fall"] + half, length, 0), (at["again"] + half, length, 1),
+           (at["gated"] + half, length, 0)]
+    gclk = [(at["rise"] + half + 100e-12, length, 1), (at["fall"] + half + delay_fall, length, 0),
+            (at["again"] + half + 100e-12, length, 1), (at["gated"] + half + delay_gated, length, 0)]
+    gate = [(at["gate"] + half, length, 0)]
+    supply = [(at["fall"] + half + delay_fall, 10e-6), (at["gated"] + half + delay_gated, 30e-6)]
+    feed = [(at["rise"] + half, -2e-6), (at["fall"] + half, 3e-6), (at["gated"] + half, 4e-6)]
+    times = sorted({round(step * 5e-12, 15) for step in range(int(at["stop"] / 5e-12) + 1)} | {at["stop"]})
+
+    def bump(time, bumps):
+        return sum(-amperes for middle, amperes in bumps if abs(time - middle) < BUMP / 2)
+
+    lines = [" time v(gate) v(clk) v(gclk) i(vvdd) i(vgate) i(vclk)"]
+    for time in times:
+        lines.append(f" {time:.6e} {VDD * ramp_at(time, gate, 1):.6g} {VDD * ramp_at(time, clk, 0):.6g} "
+                     f"{VDD * ramp_at(time, gclk, 0):.6g} {bump(time, supply):.6g} 0 {bump(time, feed):.6g}")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("delay_fall, delay_gated", [(130e-12, 110e-12), (110e-12, 130e-12)])
+def test_clock_arc_writes_the_slower_fall_and_the_energy_with_gate_at_1(monkeypatch, tmp_path, delay_fall,
+                                                                        delay_gated):
+    def run(deck, folder, name="deck"):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "i0_j0.txt").write_text(clock_waves(delay_fall, delay_gated))
+        return ""
+    monkeypatch.setattr(spice, "run", run)
+    result = clockgate.clock_arc(ICG, CORNER, POINT, tmp_path / "arc")
+    assert result.tables["cell_fall"][0][0] == pytest.approx(130e-12, abs=0.5e-12)
+    assert result.tables["cell_rise"][0][0] == pytest.approx(100e-12, abs=0.5e-12)
+    assert result.tables["fall_power"][0][0] == pytest.approx(VDD * 10e-6 * BUMP, rel=0.1, abs=0)
+    assert result.rise_capacitance == pytest.approx(2e-6 * BUMP / VDD, rel=0.1, abs=0)
+    assert result.fall_capacitance == pytest.approx(4e-6 * BUMP / VDD, rel=0.1, abs=0)
+    assert (result.arc.sense, result.kind) == ("positive_unate", "combinational")

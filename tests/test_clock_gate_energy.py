@@ -37,11 +37,11 @@ def test_gated_off_energy_near_switched_capacitance():
     # The estimate takes the channel at its full oxide capacitance over the whole swing and leaves
     # out short-circuit current, as the latch's does, so the band is the same 30%; a factor of 2
     # either way falls outside.
-    assert simulated == pytest.approx(estimate, rel=0.30)
+    assert simulated == pytest.approx(estimate, rel=0.30, abs=0)
     assert not 0.70 < 2 * simulated / estimate < 1.30
     assert not 0.70 < simulated / (2 * estimate) < 1.30
 
 
 def test_estimate_by_numbers():
     """The hand figure of ad_icg_1 is 10.31 fF, 3.09 fF of it wiring."""
-    assert hand_switched_capacitance(NETLIST.read_text(), CLOCK) == pytest.approx(10.31e-15, rel=0.02)
+    assert hand_switched_capacitance(NETLIST.read_text(), CLOCK) == pytest.approx(10.31e-15, rel=0.02, abs=0)

@@ -73,7 +73,7 @@ def test_internal_energy_near_switched_capacitance():
 
     # The estimate leaves out the outer fringe capacitance and the overlap's depletion, which move
     # it in opposite directions, so the band is 25%; a factor of 2 either way falls outside.
-    assert simulated == pytest.approx(estimate, rel=0.25)
+    assert simulated == pytest.approx(estimate, rel=0.25, abs=0)
     assert not 0.75 < 2 * simulated / estimate < 1.25
     assert not 0.75 < simulated / (2 * estimate) < 1.25
 
@@ -81,4 +81,4 @@ def test_internal_energy_near_switched_capacitance():
 def test_estimate_by_numbers():
     """The hand figure of ad_inv_1 is 2.53 fF."""
     text = NETLIST.read_text()
-    assert hand_switched_capacitance(text) == pytest.approx(2.53e-15, rel=0.02)
+    assert hand_switched_capacitance(text) == pytest.approx(2.53e-15, rel=0.02, abs=0)

@@ -74,11 +74,11 @@ def test_clock_energy_near_switched_capacitance():
 
         # The estimate takes the channel at its full oxide capacitance over the whole swing and
         # leaves out short-circuit current, so the band is 30%; a factor of 2 either way falls outside.
-        assert simulated == pytest.approx(estimate, rel=0.30)
+        assert simulated == pytest.approx(estimate, rel=0.30, abs=0)
         assert not 0.70 < 2 * simulated / estimate < 1.30
         assert not 0.70 < simulated / (2 * estimate) < 1.30
 
 
 def test_estimate_by_numbers():
     """The hand figure of ad_dlhq_1 is 9.03 fF."""
-    assert hand_switched_capacitance(NETLIST.read_text()) == pytest.approx(9.03e-15, rel=0.02)
+    assert hand_switched_capacitance(NETLIST.read_text()) == pytest.approx(9.03e-15, rel=0.02, abs=0)

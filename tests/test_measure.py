@@ -169,7 +169,7 @@ def test_rising_output_1p9_percent_short_of_its_rail_passes(cases):
     assert found.output == "rise"
     assert found.delay == pytest.approx(0.5 * VDD / top * RAMP)
     assert found.slew == pytest.approx(0.6 * VDD / top * RAMP)
-    assert found.energy == pytest.approx(VDD * RAMP / 2 * (1e-4 - 1e-11) - LOAD * VDD ** 2)
+    assert found.energy == pytest.approx(VDD * RAMP / 2 * (1e-4 - 1e-11) - LOAD * VDD ** 2, rel=1e-6, abs=0)
     assert found.charge == pytest.approx(-2e-5 * 1e-10 / 2)
 
 
@@ -186,7 +186,7 @@ def test_falling_output_1p9_percent_above_its_rail_passes(cases):
     assert found.output == "fall"
     assert found.delay == pytest.approx(0.5 * VDD / span * RAMP)
     assert found.slew == pytest.approx(0.6 * VDD / span * RAMP)
-    assert found.energy == pytest.approx(VDD * RAMP / 2 * (2e-5 - 1e-11))
+    assert found.energy == pytest.approx(VDD * RAMP / 2 * (2e-5 - 1e-11), rel=1e-6, abs=0)
     assert found.charge == pytest.approx(2e-5 * 1e-10 / 2)
 
 
@@ -253,8 +253,8 @@ def test_tables_take_the_slow_side_state_in_either_order(slow_side):
 @pytest.mark.parametrize("slow_side", [0, 1])
 def test_related_capacitance_is_the_greater_side_charge_in_either_order(slow_side):
     result = combinational.tables(ARC, side_edges(slow_side), GRID, VDD)
-    assert result.rise_capacitance == pytest.approx(1.5 * 2e-15 / VDD)
-    assert result.fall_capacitance == pytest.approx(1.5 * 3e-15 / VDD)
+    assert result.rise_capacitance == pytest.approx(1.5 * 2e-15 / VDD, rel=1e-6, abs=0)
+    assert result.fall_capacitance == pytest.approx(1.5 * 3e-15 / VDD, rel=1e-6, abs=0)
 
 
 def test_integral_beyond_standing_values_at_both_ends():
