@@ -31,7 +31,7 @@ def wave(cases):
 def test_rise_just_past_80_percent_gives_a_slew(wave):
     time, _, output = wave("rise_to_80p5pct")
     found = measure.slew(time, output, VDD, "rise", START)
-    assert found == pytest.approx(0.6 * VDD / (0.805 * VDD) * RAMP)
+    assert found == pytest.approx(0.6 * VDD / (0.805 * VDD) * RAMP, rel=1e-6, abs=0)
 
 
 def test_rise_just_short_of_80_percent_fails(wave):
@@ -43,7 +43,7 @@ def test_rise_just_short_of_80_percent_fails(wave):
 def test_fall_just_past_20_percent_gives_a_slew(wave):
     time, _, output = wave("fall_to_19p5pct")
     found = measure.slew(time, output, VDD, "fall", START)
-    assert found == pytest.approx(0.6 * VDD / (0.805 * VDD) * RAMP)
+    assert found == pytest.approx(0.6 * VDD / (0.805 * VDD) * RAMP, rel=1e-6, abs=0)
 
 
 def test_fall_just_short_of_20_percent_fails(wave):
@@ -55,7 +55,7 @@ def test_fall_just_short_of_20_percent_fails(wave):
 def test_output_just_past_50_percent_gives_a_delay(wave):
     time, source, target = wave("rise_to_50p5pct")
     found = measure.delay(time, source, target, VDD, "fall", "rise", START)
-    assert found == pytest.approx(0.5 / 0.505 * RAMP)
+    assert found == pytest.approx(0.5 / 0.505 * RAMP, rel=1e-6, abs=0)
 
 
 def test_output_just_short_of_50_percent_has_no_delay(wave):
@@ -167,10 +167,10 @@ def test_rising_output_1p9_percent_short_of_its_rail_passes(cases):
     found = combinational.measure_edge(waves, "a", "y", VDD, LOAD, "fall", "rise", START, END)
     top = 0.981 * VDD
     assert found.output == "rise"
-    assert found.delay == pytest.approx(0.5 * VDD / top * RAMP)
-    assert found.slew == pytest.approx(0.6 * VDD / top * RAMP)
+    assert found.delay == pytest.approx(0.5 * VDD / top * RAMP, rel=1e-6, abs=0)
+    assert found.slew == pytest.approx(0.6 * VDD / top * RAMP, rel=1e-6, abs=0)
     assert found.energy == pytest.approx(VDD * RAMP / 2 * (1e-4 - 1e-11) - LOAD * VDD ** 2, rel=1e-6, abs=0)
-    assert found.charge == pytest.approx(-2e-5 * 1e-10 / 2)
+    assert found.charge == pytest.approx(-2e-5 * 1e-10 / 2, rel=1e-6, abs=0)
 
 
 def test_rising_output_2p1_percent_short_of_its_rail_fails(cases):
@@ -184,10 +184,10 @@ def test_falling_output_1p9_percent_above_its_rail_passes(cases):
     found = combinational.measure_edge(waves, "a", "y", VDD, LOAD, "rise", "fall", START, END)
     span = (1 - 0.019) * VDD
     assert found.output == "fall"
-    assert found.delay == pytest.approx(0.5 * VDD / span * RAMP)
-    assert found.slew == pytest.approx(0.6 * VDD / span * RAMP)
+    assert found.delay == pytest.approx(0.5 * VDD / span * RAMP, rel=1e-6, abs=0)
+    assert found.slew == pytest.approx(0.6 * VDD / span * RAMP, rel=1e-6, abs=0)
     assert found.energy == pytest.approx(VDD * RAMP / 2 * (2e-5 - 1e-11), rel=1e-6, abs=0)
-    assert found.charge == pytest.approx(2e-5 * 1e-10 / 2)
+    assert found.charge == pytest.approx(2e-5 * 1e-10 / 2, rel=1e-6, abs=0)
 
 
 def test_falling_output_2p1_percent_above_its_rail_fails(cases):
