@@ -9,8 +9,8 @@ Design review
 This is the project's own table of the faults found in the plan before design work began, and of
 those that the project's tests found in its own code since. It follows findings R1 to R9 of Design
 review of the adroit-clock architecture, the three cases S1 to S3 of a second review of the plan,
-the cases C1 to C4 of the characteriser, the cases B1 and B2 of the first routed block and the
-cases L1 to L4 of the latch. Each row gives the failing case, its severity, the fix, and the test
+the cases C1 to C4 of the characteriser, the cases B1 and B2 of the first routed block, the
+cases L1 to L4 of the latch and the case K1 of the clock gate. Each row gives the failing case, its severity, the fix, and the test
 or run that covers it, with whether that test or run exists now.
 
 1. Findings R1 to R9
@@ -302,7 +302,34 @@ in the same issue but L3, which stays open. The table gives them in the form of 
        that energy with a hand calculation of the switched capacitance of the extracted netlist
      - exists
 
-6. Status words
+6. Findings while building the clock gate
+=========================================
+
+The clock gate's tests found the case below in the project's tests. It was fixed in the same
+issue. The table gives it in the form of section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - K1
+     - ``pytest.approx`` adds an absolute tolerance of 1e-12 unless it is given one, so comparisons
+       of energies, capacitances and charges in joules, farads and coulombs passed whatever the
+       figure. A clock gate test passed a fall energy three times too high, and the hand energy
+       tests of the inverter and the latch held only through their factor-of-2 checks.
+     - medium, as a wrong energy or capacitance could pass its test
+     - Comparisons of such figures give ``abs=0``.
+     - tests/test_clock_gate.py, tests/test_clock_gate_energy.py, tests/test_hand_energy.py,
+       tests/test_latch_energy.py and tests/test_measure.py
+     - exists
+
+7. Status words
 ===============
 
 The Status columns use the words below.

@@ -36,7 +36,8 @@ def made_up_gate(rise_first):
     gated = combinational.ArcResult(logic.Arc("CLK", "GCLK", "positive_unate", ()), TABLES)
     clock = liberty.InputPin("CLK", 2.1e-15, 2.0e-15, 1.5e-9, clock=True,
                              pulse=liberty.Pulse(CONSTRAINT_SLEWS, [0.11e-9, 0.33e-9], [0.13e-9, 0.52e-9]),
-                             powers=[PinPower("CLK", "!GATE", energy, [2 * value for value in energy], 2.1e-15, 2.0e-15)])
+                             powers=[PinPower("CLK", "!GATE", energy, [2 * value for value in energy],
+                                              2.1e-15, 2.0e-15)])
     enable = liberty.InputPin("GATE", 1.0e-15, 1.0e-15, 1.5e-9,
                               constraints=[constraint("setup_rising", 40e-12, rise_first),
                                            constraint("hold_rising", -30e-12, not rise_first)],
@@ -86,8 +87,8 @@ def test_clock_gate_groups_read_back(written):
 def test_clock_gate_timing_kinds_read_back(written):
     _, library = written
     cell = library.named("cell", "ad_icg_1")
-    assert [timing.get("timing_type") for timing in cell.named("pin", "GATE").all("timing")] == ["setup_rising",
-                                                                                                "hold_rising"]
+    kinds = [timing.get("timing_type") for timing in cell.named("pin", "GATE").all("timing")]
+    assert kinds == ["setup_rising", "hold_rising"]
     (width,) = cell.named("pin", "CLK").all("timing")
     assert (width.get("timing_type"), width.get("related_pin")) == ("min_pulse_width", "CLK")
     assert [group.kind for group in width.groups] == ["rise_constraint", "fall_constraint"]
@@ -98,7 +99,8 @@ def test_clock_gate_timing_kinds_read_back(written):
 
 
 def test_latch_pulse_keeps_a_high_width_alone(tmp_path):
-    pin = liberty.InputPin("GATE", 1e-15, 1e-15, 1.5e-9, clock=True, pulse=liberty.Pulse(CONSTRAINT_SLEWS, [1e-10, 3e-10]))
+    pin = liberty.InputPin("GATE", 1e-15, 1e-15, 1.5e-9, clock=True,
+                           pulse=liberty.Pulse(CONSTRAINT_SLEWS, [1e-10, 3e-10]))
     cell = liberty.Cell("ad_inv_1", 4.8, [pin], [])
     text = liberty.write(tmp_path / "made_up_tt.lib", CORNER, [cell], {"ad_inv_1": GRID}, "test").read_text()
     assert "rise_constraint (pulse_template_2)" in text and "fall_constraint" not in text
@@ -119,7 +121,8 @@ def test_opensta_reads_the_clock_gate_without_a_warning(written, tmp_path):
 def test_yosys_reads_the_clock_gate(written):
     path, _ = written
     assert shutil.which("yosys"), "Yosys is not on PATH"
-    done = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
+                          timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
 
 
@@ -162,7 +165,8 @@ module bench;
     end
 endmodule
 """)
-    subprocess.run(["iverilog", "-o", str(tmp_path / "bench.vvp"), str(tmp_path / "bench.v"), str(tmp_path / "model.v")],
+    files = [str(tmp_path / name) for name in ("bench.v", "model.v")]
+    subprocess.run(["iverilog", "-o", str(tmp_path / "bench.vvp"), *files],
                    check=True, capture_output=True, timeout=60)
     done = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True, timeout=60)
     assert [line for line in done.stdout.splitlines() if line[:1] in "ABCDE"] == ["A 0", "B 0", "C 1", "D 1", "E 0"]
