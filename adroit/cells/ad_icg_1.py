@@ -17,14 +17,6 @@ CLOCK_GATE = {"enable": "GATE", "clock": "CLK", "output": "GCLK"}
 STORAGE      = {"X": "!IQ", "EN": "IQ"}
 PEER_STORAGE = {"int_GATE": "IQ", "net1": "!IQ"}
 
-# Aims of the design at tt: (figure, unit, bound, share of the kit cell's figure). No whole number
-# of sites gives the kit cell's 27.216 um2, so an area under it is one no larger.
-AIMS = [
-    ("area",                            "um2", 27.216, None),
-    ("CLK capacitance",                 "fF",  2.5,    None),
-    ("energy per CLK cycle, gated off", "fJ",  None,   0.40),
-]
-
 # ------------------------------------------------------------------------------
 # Floor plan
 # ------------------------------------------------------------------------------
@@ -48,6 +40,14 @@ N_SMALL,  P_SMALL  = 300, 300
 N_OUTPUT, P_OUTPUT = 740, 1120
 
 GATE_TRACK = 4      # Metal2 track of the GATE landing
+
+# Aims of the design at tt: (figure, unit, bound, share of the kit cell's figure). No whole number
+# of sites gives the kit cell's 27.216 um2, so an area under it is one no larger.
+AIMS = [
+    ("area",                            "um2", 27.216, None),
+    ("CLK capacitance",                 "fF",  2.5,    None),
+    ("energy per CLK cycle, gated off", "fJ",  None,   0.40),
+]
 
 
 def build(layout):
