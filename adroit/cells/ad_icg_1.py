@@ -33,8 +33,8 @@ PEER_STORAGE = {"int_GATE": "IQ", "net1": "!IQ"}
 # and runs over the inner PMOS. CLKN reaches the latch through the inverter's gate and a
 # GatPoly bar under the CLKP drain.
 
-LATCH_LENGTHS = "-,-,0.18u,0.38u,0.35u,-"    # A1 holds the pads of the right split gate
-NAND_LENGTHS  = "-,-,0.38u,-"                # A3 as long as the contacted GCLKN above it
+LATCH_LENGTHS = "-,-,0.275u,0.38u,0.35u,-"   # A1 holds the pads of the right split gate
+NAND_LENGTHS  = "-,-,0.38u,-"               # A3 as long as the contacted GCLKN above it
 
 N_SMALL,  P_SMALL  = 300, 300
 N_OUTPUT, P_OUTPUT = 740, 1120
@@ -147,9 +147,9 @@ def build(layout):
     # EN wire over the inner PMOS gates
     en_wire = inner_pmos_top + r("Gat.c") + r("Gat.b")
 
-    # GATE pin on track 3, the CLKP lane over it, GCLKN under the NAND's PMOS contacts
+    # GATE pin on track 3, CLKP a pitch under its pad, GCLKN under the NAND's PMOS contacts
     gate_landing = t.landing(t.m2_track(GATE_TRACK), t.m1_tracks[3])
-    clkp_lane = gate_landing[3] + space + half
+    clkp_lane = clkp_level - wire - space
     gclkn_level = pmos_nand[3][1] - space - half
 
     # --------------------------------------------------------------------------
@@ -256,10 +256,11 @@ def build(layout):
     left = min(gate_landing[0], right - cell.least_length(gate_landing[3] - gate_landing[1]))
     cell.pin("GATE", [(left, gate_landing[1], right, gate_landing[3])])
 
-    # CLK up from its landing to the least Metal1 area
+    # CLK over its landing and pad, up to the least Metal1 area
     left = min(clk_landing[0], clk_supply - contact - end)
     right = max(clk_landing[2], clk_supply + contact + end)
-    cell.pin("CLK", [(left, clk_landing[1], right, clk_landing[1] + cell.least_length(right - left))])
+    top = max(clk_landing[3], clk_landing[1] + cell.least_length(right - left))
+    cell.pin("CLK", [(left, clk_landing[1], right, top)])
 
     landing = t.landing(t.m2_track(round((gclk_drain - t.m2_offset) / t.site_width)), t.m1_tracks[4])
     cell.pin("GCLK", [(gclk_drain - half, nmos_output[1][1], gclk_drain + half, pmos_output[1][2]), landing])
