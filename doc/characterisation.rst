@@ -192,11 +192,11 @@ that of the clock to gated clock arc, which leaves out the load's CV\ :sup:`2`.
 =======
 
 One ngspice process, on one thread, runs each cell, corner and arc, and sweeps the grid and the
-side states inside one run. Leakage is one more process per cell and corner. A latch's or clock
-gate's setup, hold and pulse width searches each take one process per bisection step, which runs
-every table entry and data edge of that step, and a clock gate's high pulse takes one more for the
-falling enable. A pool of one worker per core runs the processes, each in its own folder under
-build/characterise, which is emptied before the run. An ngspice error, a missing or unreadable
-waveform, or an edge that does not cross a threshold stops the characterisation with the cell, arc
-and grid point named. ``make lib`` prints the ngspice processor time that each cell took over all
-corners.
+side states inside one run. Leakage is one more process per cell and corner. A latch's setup,
+hold and pulse width searches each take one process per bisection step, which runs every table
+entry and data edge of that step. A clock gate's four searches share one process per step, since
+each start loads the kit's models, and one more judges the high pulse's falling enable. A pool of
+one worker per core runs the processes, each in its own folder under build/characterise, which is
+emptied before the run. An ngspice error, a missing or unreadable waveform, or an edge that does
+not cross a threshold stops the characterisation with the cell, arc and grid point named.
+``make lib`` prints the ngspice processor time that each cell took over all corners.

@@ -167,20 +167,23 @@ def test_unknown_search_kind_fails():
 # ------------------------------------------------------------------------------
 
 def search_with(monkeypatch, boundary, falling_passes=True):
-    """A high pulse search against a made-up cell whose rising GATE passes from boundary on."""
+    """Every search against a made-up cell that passes from boundary on, and a high pulse with GATE
+    falling that passes or fails at any width."""
     def trials(cell, corner, load, tried, settled, folder, stimulus):
-        return [((value >= boundary) if item.edge == "rise" else falling_passes, "made-up reason", (1e-10, 1e-10))
-                for item, value in tried]
+        return [(falling_passes if (item.kind, item.edge) == ("high", "fall") else value >= boundary,
+                 "made-up reason", (1e-10, 1e-10)) for item, value in tried]
     monkeypatch.setattr(sequential, "judge_trials", trials)
-    return clockgate.search(ICG, CORNER, 1e-15, "high", CONSTRAINT_SLEWS[:1], "unused")
+    return clockgate.search(ICG, CORNER, 1e-15, CONSTRAINT_SLEWS[:1], "unused")
 
 
-def test_high_pulse_search_bisects_the_rising_gate_and_gives_the_falling_one_its_width(monkeypatch):
+def test_search_bisects_every_kind_and_gives_the_falling_gate_of_a_high_pulse_its_width(monkeypatch):
     found = search_with(monkeypatch, 123.4e-12)
-    assert sorted(item.edge for item in found) == ["fall", "rise"]
-    assert len(set(found.values())) == 1
-    (item,) = clockgate.searches("high", CONSTRAINT_SLEWS[:1])
-    assert 123.4e-12 <= next(iter(found.values())) < 123.4e-12 + (item.high - item.low) / 2 ** sequential.STEPS
+    kinds = sorted((item.kind, item.edge) for item in found)
+    assert kinds == sorted((kind, edge) for kind in clockgate.KINDS for edge in ("rise", "fall"))
+    for item, value in found.items():
+        assert 123.4e-12 <= value < 123.4e-12 + (item.high - item.low) / 2 ** sequential.STEPS
+    high = [value for item, value in found.items() if item.kind == "high"]
+    assert len(high) == 2 and high[0] == high[1]
 
 
 def test_high_pulse_that_fails_with_a_falling_gate_at_the_width_found_stops(monkeypatch):
@@ -291,6 +294,7 @@ def made_up_results(rise_wider):
         for when in whens:
             capacitance = 2.3e-15 if pin == "CLK" else 1.0e-15
             results["power", pin, when] = PinPower(pin, when, [1e-15] * 5, [1e-15] * 5, capacitance, 1.0e-15)
+    results["search",] = {}
     for kind in clockgate.KINDS:
         found = {}
         for number, item in enumerate(clockgate.searches(kind, CONSTRAINT_SLEWS)):
@@ -301,7 +305,7 @@ def made_up_results(rise_wider):
             for item in found:
                 wider = (item.edge == "rise") == rise_wider
                 found[item] = (130e-12 if wider else 110e-12) * (1 if item.clock_slew == SLEW else 4)
-        results["search", kind] = found
+        results["search",] |= found
     return {(ICG.name, what): result for what, result in results.items()}
 
 

@@ -43,5 +43,5 @@ def test_gated_off_energy_near_switched_capacitance():
 
 
 def test_estimate_by_numbers():
-    """The hand figure of ad_icg_1 is 10.31 fF, 3.09 fF of it wiring."""
-    assert hand_switched_capacitance(NETLIST.read_text(), CLOCK) == pytest.approx(10.31e-15, rel=0.02, abs=0)
+    """The hand figure of ad_icg_1 is 10.28 fF, 3.06 fF of it wiring."""
+    assert hand_switched_capacitance(NETLIST.read_text(), CLOCK) == pytest.approx(10.28e-15, rel=0.02, abs=0)

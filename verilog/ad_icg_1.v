@@ -20,8 +20,8 @@ module ad_icg_1 (GATE, CLK, GCLK);
     // delays at input slew 0.06 ns and load 0.012 pF
     specify
         (CLK => GCLK) = (0.139, 0.133);
-        $setuphold(posedge CLK, GATE, 0.153, -0.061);
-        $width(posedge CLK, 0.110);
+        $setuphold(posedge CLK, GATE, 0.153, -0.062);
+        $width(posedge CLK, 0.109);
         $width(negedge CLK, 0.212);
     endspecify
 endmodule

@@ -111,8 +111,7 @@ def jobs(cells, corner, runs, single):
             for pin, states in clockgate.held_states(cell).items():
                 for index, when in enumerate(states):
                     found.append((cell, ("power", pin, when), folder / f"{pin}_power{index}", single))
-            for kind in clockgate.KINDS:
-                found.append((cell, ("search", kind), folder / kind, single))
+            found.append((cell, ("search",), folder / "search", single))
             found.append((cell, ("leakage",), folder / "leakage", single))
             continue
         for arc in logic.arcs(cell.functions, cell.inputs):
@@ -151,7 +150,7 @@ def gate_work(cell, corner, what, grid, load, slews, folder):
     if what[0] == "power":
         return clockgate.pin_power(cell, corner, grid, what[1], what[2], folder)
     if what[0] == "search":
-        return clockgate.search(cell, corner, load, what[1], slews, folder)
+        return clockgate.search(cell, corner, load, slews, folder)
     return clockgate.leakage(cell, corner, folder)
 
 
@@ -204,13 +203,15 @@ def assemble_clock_gate(cell, results, single):
     mine = {what: result for (name, what), result in results.items() if name == cell.name}
     gated = mine["clock",]
     powers = {pin: [mine["power", pin, when] for when in states] for pin, states in clockgate.held_states(cell).items()}
-    widths = {kind: [sequential.worst([value for item, value in mine["search", kind].items()
-                                       if item.clock_slew == slew]) for slew in slews] for kind in ("high", "low")}
+    found = {kind: {item: value for item, value in mine["search",].items() if item.kind == kind}
+             for kind in clockgate.KINDS}
+    widths = {kind: [sequential.worst([value for item, value in found[kind].items() if item.clock_slew == slew])
+                     for slew in slews] for kind in ("high", "low")}
     enable_pin = liberty.InputPin(
         enable, max(power.rise_capacitance for power in powers[enable]),
         max(power.fall_capacitance for power in powers[enable]), grid.slews[-1],
-        constraints=[constraint("setup_rising", clock, mine["search", "setup"], slews),
-                     constraint("hold_rising", clock, mine["search", "hold"], slews)],
+        constraints=[constraint("setup_rising", clock, found["setup"], slews),
+                     constraint("hold_rising", clock, found["hold"], slews)],
         powers=powers[enable])
     clock_pin = liberty.InputPin(
         clock, max([gated.rise_capacitance] + [power.rise_capacitance for power in powers[clock]]),

@@ -220,17 +220,19 @@ def searches(kind, slews):
             for slew in slews for edge in edges]
 
 
-def search(cell, corner, load, kind, slews, folder):
-    """{search: least passing value} of one kind, for both GATE edges."""
+def search(cell, corner, load, slews, folder):
+    """{search: least passing value} of every kind and both GATE edges.
+
+    Every kind shares one ngspice process per bisection step, since each start costs the loading
+    of the kit's models."""
     folder = Path(folder)
-    found = sequential.search(cell, corner, load, searches(kind, slews), folder, stimulus)
-    if kind != "high":
-        return found
+    found = sequential.search(cell, corner, load, [item for kind in KINDS for item in searches(kind, slews)],
+                              folder, stimulus)
 
     # A GATE that falls before a high pulse leaves the gated clock low at any width, so no width
     # fails and there is nothing to bisect. It is judged once at the width found for a rising GATE.
     enable, _, _ = pins(cell)
-    trials = [(replace(item, edge="fall"), value) for item, value in found.items()]
+    trials = [(replace(item, edge="fall"), value) for item, value in found.items() if item.kind == "high"]
     for (item, value), (passed, reason, _) in zip(trials, sequential.judge_trials(
             cell, corner, load, trials, {}, folder / "falling", stimulus)):
         if not passed:
