@@ -76,6 +76,7 @@ update: views lib
 	$(PYTHON) -m adroit.datasheet --out doc/datasheet
 	$(PYTHON) -m adroit.tech.document > doc/template.rst
 	$(PYTHON) -m adroit.flow --out flow
+	$(PYTHON) -m adroit.glitch --deck benches/icg_glitch.sp
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
