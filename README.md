@@ -56,7 +56,7 @@ The two commands below set up the package and run the main job, then the tests w
 | `make block`    | build/block, the inverter chains and latches placed and routed by OpenROAD-flow-scripts on the platform in flow/platform, and its summary |
 
 `make update` copies the built LEF and Liberty over the committed files and writes the Verilog
-models, the datasheets, doc/template.rst and the generated files of flow/ again. signoff's
+models, the datasheets, doc/template.rst, the generated files of flow/ and the icg_glitch deck again. signoff's
 rebuilt check fails while a committed view differs from the one just built, beyond 1% for a
 Liberty figure. The locked limits file is kept as an equal copy of the specification's, which
 `signoff run` compares by itself.
@@ -71,16 +71,22 @@ runs them in folders under build/characterise. `make lib` prints the ngspice pro
 each cell. doc/characterisation.rst gives the method, with the setup, hold and pulse width
 searches of the latch.
 
+signoff runs each bench of benches/ at every corner on the extracted netlists. The icg_glitch
+bench toggles GATE of ad_icg_1 and of the kit's sg13g2_lgcp_1 while CLK is high, and adroit/glitch.py
+writes its deck from one GATE schedule, then counts GCLK's faults and the energy per cycle from the
+run's waveform.
+
 ## 4. Layout
 
 | folder    | holds                                                            |
 |-----------|------------------------------------------------------------------|
-| adroit/   | tech (rules, layers, template), pcells, cells, lef, views, characterise, liberty, verilog, datasheet |
+| adroit/   | tech (rules, layers, template), pcells, cells, lef, views, characterise, liberty, verilog, datasheet, glitch |
 | cells/    | CDL schematics, written apart from the layout                    |
 | lef/      | committed LEF abstracts and the site                              |
 | lib/      | committed Liberty, one file per corner                            |
 | verilog/  | Verilog models with delays from the tt Liberty                    |
 | flow/     | the OpenROAD-flow-scripts platform of the library and the design inv_chain |
+| benches/  | ngspice benches that signoff runs                                 |
 | doc/      | the template, the characterisation method, the datasheets, the routed block, the design review table and the route of each cell |
 | signoff/  | the sign-off configuration, the locked limits and the open list  |
 | tests/    | pytest, with own inputs in tests/cases                           |
