@@ -44,10 +44,10 @@ OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16"
 
 # Toggles while CLK is high, timed from CLK's rising edge at the ideal sources. CLK and GATE go
 # through alike drivers, so the same gaps hold at the cell's pins.
-# EARLY lies past the hold time of GATE at ss: a sweep at ss on the schematics, with these
-# drivers, found that from 40 ps before CLK's rising edge on, a GATE change in either direction
+# EARLY lies past the hold time of GATE at ss: a sweep at ss on the extracted cells, with these
+# drivers, found that from 25 ps before CLK's rising edge on, a GATE change in either direction
 # is no longer taken by ad_icg_1 or by sg13g2_lgcp_1. LATE lies 0.5 ns before CLK's falling
-# edge, over twice the 0.21 ns that the falling edge takes at ss to bring GCLK to half swing, so
+# edge, over twice the 0.19 ns that the falling edge takes at ss to bring GCLK to half swing, so
 # the change is over while CLK is still high at the latch and at the NAND.
 EARLY  = 0.25e-9
 MIDDLE = 1.0e-9
