@@ -37,9 +37,9 @@ WINDOW       = 4           # cycles of each energy window
 LONGEST_STEP = 50e-12
 LOAD         = LOADS[STATED_LOAD]         # on each GCLK
 
-# The characteriser's options less trtol=0.15, which triples the run time. At tt on the
-# schematic these energies lay within 1% of a run at reltol=1e-4, trtol=0.15 and 5 ps steps, and
-# the counts were equal.
+# The characteriser's options less trtol=0.15, which triples the run time. At tt, on the
+# schematics and on the extracted cells, these energies lay within 1.1% of a run at reltol=1e-4,
+# trtol=0.15 and 5 ps steps, and the counts were equal.
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16"
 
 # Toggles while CLK is high, timed from CLK's rising edge at the ideal sources. CLK and GATE go
@@ -152,8 +152,8 @@ class Schedule:
 
 def bench_schedule():
     on, off, quiet = ((-SET_UP, 1),), ((-SET_UP, 0),), ()
-    dip = ((MIDDLE - NARROW / 2, 0), (MIDDLE + NARROW / 2, 1))
-    blip = ((MIDDLE - NARROW / 2, 1), (MIDDLE + NARROW / 2, 0))
+    narrow_low = ((MIDDLE - NARROW / 2, 0), (MIDDLE + NARROW / 2, 1))
+    narrow_high = ((MIDDLE - NARROW / 2, 1), (MIDDLE + NARROW / 2, 0))
 
     # gated off, then gated on, each with its energy window
     cycles = [quiet] * (IDLE + WINDOW)
@@ -165,7 +165,7 @@ def bench_schedule():
         cycles += [((offset, 0),), ((offset, 1),)]
 
     # narrow pulses inside one high phase, then ordinary gating
-    cycles += [dip, off + blip, quiet, on, off]
+    cycles += [narrow_low, off + narrow_high, quiet, on, off]
     return Schedule(tuple(cycles), windows).check()
 
 
