@@ -132,8 +132,9 @@ the cases in the form of section 1, with the pending row under Status.
        CLK is low.
      - high, as Q then moves during the low phase and no run at the rising edge sees it
      - The D pulse width is swept from below to well above the XOR and AND delay, in both
-       polarities, at the fastest and slowest D slews. The bench's figure needs a gating bound,
-       and the locked limits file holds none yet.
+       polarities, at the fastest and slowest D slews. The locked limits file bounds the bench's
+       excursions and the number of pulses it applies, in spec rows q_steady_between_edges and
+       q_glitch_pulses.
      - the q_glitch bench on ad_dfflb_1
      - not built yet, row library:bench:q_glitch
    * - S2
