@@ -199,7 +199,9 @@ def build(layout):
     cell.poly_contact(gate_column - flush, t.m1_tracks[3])
     cell.poly_contact(riser, clkn_level, ends="vertical")
     cell.poly_contact(riser, en_low, ends="vertical")
-    cell.poly_contact(clkn_column + flush, clkn_join, ends="vertical")
+    # CLKN pad on the VSS side of its gate, away from the CLKP drain, since coupling between
+    # the clock phases costs about 3.5 times the energy of the same capacitance to a rail
+    cell.poly_contact(clkn_column + gate + pad, clkn_join, ends="vertical")
     cell.poly_contact(clk_supply, clk_level)
     cell.poly_contact(output_column - flush, gclkn_level, ends="vertical")
 
@@ -234,7 +236,7 @@ def build(layout):
     n_middle = (nmos_nand[0][1] + nmos_nand[0][2]) // 2
     p_middle = (pmos_nand[0][1] + pmos_nand[0][2]) // 2
     metal((clkn_drain, n_middle), (clkn_strap, n_middle), (clkn_strap, p_middle), (clkn_drain, p_middle))
-    metal((clkn_strap, clkn_join), (clkn_column + flush, clkn_join))
+    metal((clkn_strap, clkn_join), (clkn_column + gate + pad, clkn_join))
     metal((riser, clkn_level), (split_right + flush, clkn_level))
 
     # CLKP over the GATE pin to both split gates
