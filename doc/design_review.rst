@@ -10,8 +10,9 @@ This is the project's own table of the faults found in the plan before design wo
 those that the project's tests found in its own code since. It follows findings R1 to R9 of Design
 review of the adroit-clock architecture, the three cases S1 to S3 of a second review of the plan,
 the cases C1 to C4 of the characteriser, the cases B1 and B2 of the first routed block, the
-cases L1 to L4 of the latch and the case K1 of the clock gate. Each row gives the failing case, its severity, the fix, and the test
-or run that covers it, with whether that test or run exists now.
+cases L1 to L4 of the latch and the cases K1 to K4 of the clock gate. Each row gives the failing
+case, its severity, the fix, and the test or run that covers it, with whether that test or run
+exists now.
 
 1. Findings R1 to R9
 ====================
@@ -306,8 +307,9 @@ in the same issue but L3, which stays open. The table gives them in the form of 
 6. Findings while building the clock gate
 =========================================
 
-The clock gate's tests found the case below in the project's tests. It was fixed in the same
-issue. The table gives it in the form of section 1.
+The clock gate's tests, its datasheet's aims and the routed block found the cases below. Each
+was fixed in the same issue but K4, which stays open. The table gives them in the form of
+section 1.
 
 .. list-table::
    :header-rows: 1
@@ -329,6 +331,35 @@ issue. The table gives it in the form of section 1.
      - tests/test_clock_gate.py, tests/test_clock_gate_energy.py, tests/test_hand_energy.py,
        tests/test_latch_energy.py and tests/test_measure.py
      - exists
+   * - K2
+     - A first layout of ad_icg_1 ended its CLK pin 30 nm short of the Metal1 landing on its
+       track crossing. DRC and LVS pass such a pin, and the router would have found no legal
+       Via1 on it.
+     - medium, as a block could not reach CLK on that track
+     - The pin covers its whole landing. Every cell's width, and every signal pin's cover of a
+       landing, is now tested.
+     - tests/test_lef.py, which checks every cell of the library
+     - exists
+   * - K3
+     - With ad_icg_1 added to inv_chain, the router ran no Metal1 wire on track 1 at the density
+       of 0.70, and ``make block`` failed its own check of case B2.
+     - medium, as R3's clearance beside VSS would go unseen in a routed block
+     - Trial runs at densities of 0.60 to 0.80 gave a wire on track 1 at 0.76 and 0.80 only. The
+       block is placed at 0.76, with two wires on track 1. Track 7 stays bare, under L3.
+     - adroit/block.py in ``make block``, with tests/test_block.py
+     - exists
+   * - K4
+     - The energy per CLK cycle of ad_icg_1 with GATE at 0 is 49% of sg13g2_lgcp_1's at tt, against
+       an aim under 40%. By a count of the switched capacitance of the extracted netlist, the
+       schematic's gates and junctions come to about 34% of the kit cell's, and the wiring of CLKN
+       and CLKP, about 2.6 fF, to most of the rest.
+     - low, as the cell works and spends half the kit cell's energy, and only the aim is missed
+     - None yet. The wiring of the latch's split gates and of the clock routes into them must
+       about halve, which this floor plan does not allow.
+     - the aims table of doc/datasheet/ad_icg_1.md, the stretch rows of the icg_glitch bench, and
+       tests/test_clock_gate_energy.py, which compares the energy with a hand count of the
+       switched capacitance; row library:aim:ad_icg_1:gated_off_energy
+     - open
 
 7. Status words
 ===============

@@ -54,15 +54,7 @@ def build(layout):
     t = cell.template
     r = t.rules.nm
     grid = t.rules.grid_nm
-    wire = max(r("M1.a"), r("Cnt.a"))
-    half = wire // 2
-    space = r("M1.b")
-    end = r("M1.c1")
-    contact = r("Cnt.a") // 2
-    pad = t.poly_pad // 2
-    gate = t.gate_length // 2
-    flush = pad - gate                             # pad centre from its gate, one edge flush
-    clear = r("Cnt.e") + contact                   # poly contact centre from an Activ edge
+    wire, half, space, end, contact, pad, gate, flush, clear = cell.sizes()
 
     # wells, implants and rails
     cell.rails()

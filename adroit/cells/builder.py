@@ -2,11 +2,17 @@
 # builder.py    assembles a row cell from primitives and wires
 # ------------------------------------------------------------------------------
 
+from collections import namedtuple
+
 import klayout.db as db
 
 from adroit.pcells.primitives import box, place, stack_shapes, template
 from adroit.pcells.values import length, length_list
 from adroit.tech.template import up
+
+
+# Half sizes are from a centre line
+Sizes = namedtuple("Sizes", "wire half space end contact pad gate flush clear")
 
 
 class CellBuilder:
@@ -85,6 +91,18 @@ class CellBuilder:
             if x1 != x2 and y1 != y2:
                 raise ValueError(f"{name} wire from {x1}, {y1} to {x2}, {y2} is not Manhattan")
             self.shape(name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def sizes(self):
+        """Metal1 wire, spacing and endcap, and the half sizes of contacts, pads and gates, in nm."""
+        t = self.template
+        r = t.rules.nm
+        wire = max(r("M1.a"), r("Cnt.a"))
+        contact = r("Cnt.a") // 2
+        pad = t.poly_pad // 2
+        gate = t.gate_length // 2
+
+        # a pad centre from its gate with one edge flush, and a poly contact centre from an Activ edge
+        return Sizes(wire, wire // 2, r("M1.b"), r("M1.c1"), contact, pad, gate, pad - gate, r("Cnt.e") + contact)
 
     def least_length(self, width):
         """Length of a Metal1 box of this width that holds the least area, M1.d."""
