@@ -349,7 +349,7 @@ section 1.
      - adroit/block.py in ``make block``, with tests/test_block.py
      - exists
    * - K4
-     - The energy per CLK cycle of ad_icg_1 with GATE at 0 is 49% of sg13g2_lgcp_1's at tt, against
+     - The energy per CLK cycle of ad_icg_1 with GATE at 0 is 48% of sg13g2_lgcp_1's at tt, against
        an aim under 40%. By a count of the switched capacitance of the extracted netlist, the
        schematic's gates and junctions come to about 34% of the kit cell's, and the wiring of CLKN
        and CLKP, about 2.6 fF, to most of the rest.

@@ -22,7 +22,7 @@ module ad_icg_1 (GATE, CLK, GCLK);
         (CLK => GCLK) = (0.139, 0.133);
         $setuphold(posedge CLK, GATE, 0.153, -0.062);
         $width(posedge CLK, 0.109);
-        $width(negedge CLK, 0.212);
+        $width(negedge CLK, 0.211);
     endspecify
 endmodule
 `endcelldefine

@@ -34,18 +34,18 @@ The kit cell sg13g2_lgcp_1 was characterised by the same code on its own extract
 |--------|------|-------------|-------------|------------------|------------------|
 | area | um2 | 24.19 | 24.19 | 27.22 | 0.89 |
 | GATE capacitance | fF | 1.318 | 1.276 | 3.026 | 0.44 |
-| CLK capacitance | fF | 2.267 | 2.183 | 5.222 | 0.43 |
-| delay, CLK to GCLK rising | ps | 139 | 217 | 113.5 | 1.22 |
+| CLK capacitance | fF | 2.268 | 2.184 | 5.222 | 0.43 |
+| delay, CLK to GCLK rising | ps | 139 | 216.9 | 113.5 | 1.22 |
 | delay, CLK to GCLK falling | ps | 133.4 | 200.6 | 99.48 | 1.34 |
-| slew, CLK to GCLK rising | ps | 65.02 | 102.2 | 59.71 | 1.09 |
-| slew, CLK to GCLK falling | ps | 53.93 | 88 | 45.91 | 1.17 |
-| internal energy, CLK to GCLK rise plus fall | fJ | 19 | 15.41 | 29.93 | 0.63 |
+| slew, CLK to GCLK rising | ps | 65.05 | 102.2 | 59.71 | 1.09 |
+| slew, CLK to GCLK falling | ps | 53.92 | 88.03 | 45.91 | 1.17 |
+| internal energy, CLK to GCLK rise plus fall | fJ | 18.89 | 15.32 | 29.93 | 0.63 |
 | setup, GATE before CLK rising | ps | 152.9 | 255.2 | 97.13 | 1.57 |
 | hold, GATE after CLK rising | ps | -61.94 | -102.5 | -26.48 | 2.34 |
 | minimum CLK high pulse | ps | 109.4 | 161.5 | 84.38 | 1.30 |
-| minimum CLK low pulse | ps | 211.6 | 347.4 | 137.1 | 1.54 |
-| energy per CLK cycle, gated off | fJ | 12.15 | 9.785 | 25 | 0.49 |
-| energy per CLK cycle, gated on | fJ | 22.29 | 17.97 | 37.48 | 0.59 |
+| minimum CLK low pulse | ps | 210.9 | 346.7 | 137.1 | 1.54 |
+| energy per CLK cycle, gated off | fJ | 12.04 | 9.696 | 25 | 0.48 |
+| energy per CLK cycle, gated on | fJ | 22.18 | 17.88 | 37.48 | 0.59 |
 | leakage, mean of input states | pW | 164.4 | 811 | 362.2 | 0.45 |
 
 ## 4. Aims
@@ -55,8 +55,8 @@ The design aimed at the bounds below, at tt. A bound on a share is taken against
 | figure | aim | tt | met |
 |--------|-----|----|-----|
 | area | under 27.216 um2 | 24.19 um2 | yes |
-| CLK capacitance | under 2.5 fF | 2.267 fF | yes |
-| energy per CLK cycle, gated off | under 40% of sg13g2_lgcp_1 | 49% | no, a miss |
+| CLK capacitance | under 2.5 fF | 2.268 fF | yes |
+| energy per CLK cycle, gated off | under 40% of sg13g2_lgcp_1 | 48% | no, a miss |
 
 ## 5. Source
 
