@@ -2,16 +2,14 @@
 # test_clock_gate_pulse_sweep.py    Liberty CLK high pulse against a 5 ps sweep
 # ------------------------------------------------------------------------------
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from adroit import liberty
 from adroit.characterise.grid import CONSTRAINT_SLEWS, LOADS
-from test_second_simulation import kit_ngspice, spiceinit
+from test_second_simulation import extracted, kit_ngspice, run_deck
 
 MAIN    = Path(__file__).parent.parent
 NETLIST = MAIN / "build" / "extracted" / "ad_icg_1.spice"
@@ -62,15 +60,8 @@ def deck(widths):
 
 def sweep(folder, widths):
     """{width: (peak, rise delay or None, fall delay or None, end level)} from one ngspice run."""
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} is missing; run `signoff extract signoff/adroit.toml ad_icg_1`")
-    spiceinit(folder)
-    (folder / "sweep.sp").write_text(deck(widths))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    if done.returncode != 0:
-        pytest.fail(f"ngspice exited with {done.returncode}\n{log[-3000:]}")
+    extracted(NETLIST, "ad_icg_1")
+    log = run_deck(folder, "sweep", deck(widths))
     found = {(kind, int(index)): float(text) for kind, index, text in VALUE.findall(log)}
     result = {}
     for index, width in enumerate(widths):

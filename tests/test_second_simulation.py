@@ -101,22 +101,33 @@ def read_measured(log, names):
     return values
 
 
-def run(folder):
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} is missing; run `signoff extract signoff/adroit.toml ad_inv_1`")
+def extracted(netlist, cell):
+    """Fails unless signoff extract has written the cell's netlist."""
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run `signoff extract signoff/adroit.toml {cell}`")
+    return netlist
+
+
+def run_deck(folder, name, text):
+    """Runs one deck in folder with the kit's device models; its log, or a failed test."""
     spiceinit(folder)
-    (folder / "inverter_delay.sp").write_text(deck())
+    (folder / f"{name}.sp").write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", "inverter_delay.sp"], cwd=folder, env=environment,
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
                               capture_output=True, text=True)
     except FileNotFoundError:
         pytest.fail("ngspice is not on PATH")
     log = done.stdout + done.stderr
-    (folder / "inverter_delay.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         pytest.fail(f"ngspice exited with {done.returncode}\n{tail(log)}")
     return log
+
+
+def run(folder):
+    extracted(NETLIST, "ad_inv_1")
+    return run_deck(folder, "inverter_delay", deck())
 
 
 def agrees(name, measured, stated):

@@ -2,16 +2,14 @@
 # test_setup_sweep.py    Liberty setup against a 5 ps sweep of the data edge
 # ------------------------------------------------------------------------------
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from adroit import liberty
 from adroit.characterise.grid import CONSTRAINT_SLEWS, LOADS
-from test_second_simulation import kit_ngspice, spiceinit
+from test_second_simulation import extracted, kit_ngspice, run_deck
 
 MAIN    = Path(__file__).parent.parent
 NETLIST = MAIN / "build" / "extracted" / "ad_dlhq_1.spice"
@@ -56,15 +54,8 @@ def deck(points):
 
 def sweep(folder, points):
     """{offset: (delay or None, level)} from one ngspice run."""
-    if not NETLIST.is_file():
-        pytest.fail(f"{NETLIST} is missing; run `signoff extract signoff/adroit.toml ad_dlhq_1`")
-    spiceinit(folder)
-    (folder / "sweep.sp").write_text(deck(points))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    if done.returncode != 0:
-        pytest.fail(f"ngspice exited with {done.returncode}\n{log[-3000:]}")
+    extracted(NETLIST, "ad_dlhq_1")
+    log = run_deck(folder, "sweep", deck(points))
     found = {}
     for kind, index, text in VALUE.findall(log):
         found[kind, int(index)] = float(text)
