@@ -55,7 +55,7 @@ The two commands below set up the package and run the main job, then the tests w
 | `make verilog`  | build/verilog/CELL.v, with delays from the committed tt Liberty           |
 | `make datasheet`| build/doc/datasheet/CELL.md from the committed Liberty                    |
 | `make platform` | build/flow, the flow's track, power grid and tap files and the block's netlist, as adroit/flow.py writes them |
-| `make block`    | build/block, the inverter chains and latches placed and routed by OpenROAD-flow-scripts on the platform in flow/platform, and its summary |
+| `make block`    | build/block, the inverter chains, latches and clock gate placed and routed by OpenROAD-flow-scripts on the platform in flow/platform, and its summary |
 
 `make update` copies the built LEF and Liberty over the committed files and writes the Verilog
 models, the datasheets, doc/template.rst, the generated files of flow/ and the icg_glitch deck again. signoff's
