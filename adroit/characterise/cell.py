@@ -54,57 +54,44 @@ def describe(name, netlist, directions, functions, drive, area, latch=None, stor
     outputs = tuple(port for port in signals if directions[port] == "OUTPUT")
     parsed = {output: logic.parse(text) for output, text in functions.items()}
     if latch:
-        return latch_view(name, netlist, ports, inputs, outputs, drive, area, latch, storage)
+        pins = stored_pins(name, "latch", latch, ("enable", "data_in"), inputs, outputs, storage, latch.get("output"))
+        return CellView(name, Path(netlist), ports, inputs, outputs, {}, drive, positive(name, area), pins, dict(storage))
     if clock_gate:
-        return clock_gate_view(name, netlist, ports, inputs, outputs, drive, area, clock_gate, storage)
+        pins = stored_pins(name, "clock gate", clock_gate, ("enable", "clock"), inputs, outputs, storage, STATE)
+        return CellView(name, Path(netlist), ports, inputs, outputs, {}, drive, positive(name, area), None,
+                        dict(storage), pins)
     if set(parsed) != set(outputs):
         raise CharacteriseError(f"{name}: functions given for {sorted(parsed)}, outputs are {list(outputs)}")
     for output, function in parsed.items():
         stray = logic.pins(function) - set(inputs)
         if stray:
             raise CharacteriseError(f"{name}: function of {output} names {', '.join(sorted(stray))}, no input")
+    return CellView(name, Path(netlist), ports, inputs, outputs, parsed, drive, positive(name, area))
+
+
+def positive(name, area):
     if area <= 0:
         raise CharacteriseError(f"{name}: area must be positive, not {area}")
-    return CellView(name, Path(netlist), ports, inputs, outputs, parsed, drive, area)
+    return area
 
 
-def latch_view(name, netlist, ports, inputs, outputs, drive, area, latch, storage):
-    """A latch's view: its enable and data are inputs, its stored output the only output."""
-    missing = [key for key in ("enable", "data_in", "output") if key not in latch]
+def stored_pins(name, kind, pins, driven, inputs, outputs, storage, state):
+    """The pins of a latch or clock gate: the driven ones its inputs, its output the only output.
+
+    Each storage net's level must be a function of the stored state alone."""
+    missing = [key for key in driven + ("output",) if key not in pins]
     if missing:
-        raise CharacteriseError(f"{name}: latch lacks {', '.join(missing)}")
-    if {latch["enable"], latch["data_in"]} != set(inputs) or (latch["output"],) != outputs:
-        raise CharacteriseError(f"{name}: latch pins {latch} do not match inputs {list(inputs)} "
+        raise CharacteriseError(f"{name}: {kind} lacks {', '.join(missing)}")
+    if {pins[key] for key in driven} != set(inputs) or (pins["output"],) != outputs:
+        raise CharacteriseError(f"{name}: {kind} pins {pins} do not match inputs {list(inputs)} "
                                 f"and outputs {list(outputs)}")
     if not storage:
-        raise CharacteriseError(f"{name}: a latch needs its storage net for the leakage states")
+        raise CharacteriseError(f"{name}: a {kind} needs its storage nets for the leakage states")
     for net, function in storage.items():
-        stray = logic.pins(logic.parse(function)) - {latch["output"]}
+        stray = logic.pins(logic.parse(function)) - {state}
         if stray:
-            raise CharacteriseError(f"{name}: storage net {net} is given by {', '.join(sorted(stray))}, "
-                                    f"not by {latch['output']}")
-    if area <= 0:
-        raise CharacteriseError(f"{name}: area must be positive, not {area}")
-    return CellView(name, Path(netlist), ports, inputs, outputs, {}, drive, area, dict(latch), dict(storage))
-
-
-def clock_gate_view(name, netlist, ports, inputs, outputs, drive, area, gate, storage):
-    """A clock gate's view: enable and clock are its inputs, the gated clock its only output."""
-    missing = [key for key in ("enable", "clock", "output") if key not in gate]
-    if missing:
-        raise CharacteriseError(f"{name}: clock gate lacks {', '.join(missing)}")
-    if {gate["enable"], gate["clock"]} != set(inputs) or (gate["output"],) != outputs:
-        raise CharacteriseError(f"{name}: clock gate pins {gate} do not match inputs {list(inputs)} "
-                                f"and outputs {list(outputs)}")
-    if not storage:
-        raise CharacteriseError(f"{name}: a clock gate needs its storage nets for the leakage states")
-    for net, function in storage.items():
-        stray = logic.pins(logic.parse(function)) - {STATE}
-        if stray:
-            raise CharacteriseError(f"{name}: storage net {net} is given by {', '.join(sorted(stray))}, not by {STATE}")
-    if area <= 0:
-        raise CharacteriseError(f"{name}: area must be positive, not {area}")
-    return CellView(name, Path(netlist), ports, inputs, outputs, {}, drive, area, None, dict(storage), dict(gate))
+            raise CharacteriseError(f"{name}: storage net {net} is given by {', '.join(sorted(stray))}, not by {state}")
+    return dict(pins)
 
 
 def node(port):
