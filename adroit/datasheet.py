@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -67,16 +66,16 @@ def sequential_figures(library, cell):
     rows = []
     for pin in cell.all("pin"):
         for timing in pin.all("timing"):
-            kind = re.fullmatch(r"(setup|hold)_(rising|falling)", timing.attributes.get("timing_type", ""))
+            kind = liberty.constraint_kind(timing)
             if kind:
                 value = worst([timing.table("rise_constraint")[2][0][0], timing.table("fall_constraint")[2][0][0]])
-                order = "before" if kind.group(1) == "setup" else "after"
-                rows.append((f"{kind.group(1)}, {pin.arguments[0]} {order} {timing.get('related_pin')} {kind.group(2)}",
+                order = "before" if kind[0] == "setup" else "after"
+                rows.append((f"{kind[0]}, {pin.arguments[0]} {order} {timing.get('related_pin')} {kind[1]}",
                              "ps", value * 1e3))
     for pin in cell.all("pin"):
         for timing in pin.all("timing"):
             if timing.get("timing_type") == "min_pulse_width":
-                widths = [(level, pulse(timing, kind))
+                widths = [(level, liberty.first_width(timing, kind))
                           for kind, level in (("rise_constraint", "high"), ("fall_constraint", "low"))]
                 if not any(width is not None for _, width in widths):
                     raise CharacteriseError(f"min_pulse_width of {pin.arguments[0]} has no constraint table")
@@ -96,21 +95,12 @@ def sequential_figures(library, cell):
     return rows
 
 
-def gate_pins(cell):
-    """The clock, enable and gated clock pin groups of a clock gate."""
-    roles = {role: [pin for pin in cell.all("pin") if pin.attributes.get(f"clock_gate_{role}_pin") == "true"]
-             for role in ("clock", "enable", "out")}
-    if any(len(pins) != 1 for pins in roles.values()):
-        raise CharacteriseError(f"{cell.arguments[0]}: a clock gate needs one clock, one enable and one out pin")
-    return roles["clock"][0], roles["enable"][0], roles["out"][0]
-
-
 def gated_energy(cell, vdd):
     """Energy per clock cycle of a clock gate, gated off with the enable at 0 and gated on.
 
     Each is the clock's rise plus fall internal energy, with the enable at 0 or through to the gated
     clock, plus the clock pin's own charge, which the clock's driver takes from its supply."""
-    clock, enable, output = gate_pins(cell)
+    clock, enable, output = liberty.gate_pins(cell)
     clock_name, enable_name = clock.arguments[0], enable.arguments[0]
     own = float(clock.get("rise_capacitance")) * CAPACITANCE * vdd ** 2
     off = [power for power in clock.all("internal_power") if power.get("when") == f"!{enable_name}"]
@@ -134,14 +124,6 @@ def passive(power, kind):
     return values[STATED_SLEW if len(values) > 1 else 0]
 
 
-def pulse(timing, kind):
-    """The least high (rise_constraint) or low (fall_constraint) pulse at the first clock slew, or None."""
-    found = [group for group in timing.groups if group.kind == kind]
-    if len(found) > 1:
-        raise CharacteriseError(f"min_pulse_width of {timing.get('related_pin')} has {len(found)} {kind} tables")
-    return found[0].numbers("values")[0] if found else None
-
-
 def sheet(name, libraries, peer, peer_library, sources):
     """The Markdown text of one datasheet; libraries maps corner names to parsed Liberty."""
     module = CELLS[name]
@@ -156,7 +138,7 @@ def sheet(name, libraries, peer, peer_library, sources):
     latches = cell.all("latch")
     gated = "clock_gating_integrated_cell" in cell.attributes
     if gated:
-        clock, enable, output = (pin.arguments[0] for pin in gate_pins(cell))
+        clock, enable, output = (pin.arguments[0] for pin in liberty.gate_pins(cell))
         tables = cell.all("statetable")
         if len(tables) != 1:
             raise CharacteriseError(f"{name}: a clock gate needs one statetable, not {len(tables)}")

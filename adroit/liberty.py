@@ -377,6 +377,36 @@ def parse(text):
     return libraries[0]
 
 
+# ------------------------------------------------------------------------------
+# Readers of sequential groups
+# ------------------------------------------------------------------------------
+
+CONSTRAINT_KIND = re.compile(r"(setup|hold)_(rising|falling)")
+
+
+def constraint_kind(timing):
+    """(setup or hold, rising or falling) of a constraint timing group, or None."""
+    found = CONSTRAINT_KIND.fullmatch(timing.attributes.get("timing_type", ""))
+    return found.groups() if found else None
+
+
+def gate_pins(cell):
+    """The clock, enable and gated clock pin groups of a clock gate, one of each."""
+    roles = {role: [pin for pin in cell.all("pin") if pin.attributes.get(f"clock_gate_{role}_pin") == "true"]
+             for role in ("clock", "enable", "out")}
+    if any(len(pins) != 1 for pins in roles.values()):
+        raise LibertyError(f"{cell.arguments[0]}: a clock gate needs one clock, one enable and one out pin")
+    return roles["clock"][0], roles["enable"][0], roles["out"][0]
+
+
+def first_width(timing, kind):
+    """The first value of a min_pulse_width group's rise_constraint (high) or fall_constraint (low), or None."""
+    found = [group for group in timing.groups if group.kind == kind]
+    if len(found) > 1:
+        raise LibertyError(f"min_pulse_width of {timing.get('related_pin')} has {len(found)} {kind} tables")
+    return found[0].numbers("values")[0] if found else None
+
+
 def read(path):
     path = Path(path)
     if not path.is_file():

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -31,10 +30,10 @@ def limits(pin, port):
     """$setuphold of a data or enable pin, each limit the worse of its two edges at the first slews."""
     found = {}
     for timing in pin.all("timing"):
-        kind = re.fullmatch(r"(setup|hold)_(rising|falling)", timing.attributes.get("timing_type", ""))
+        kind = liberty.constraint_kind(timing)
         if kind:
             edges = [timing.table(table)[2][0][0] for table in ("rise_constraint", "fall_constraint")]
-            found[kind.group(1)] = (kind.group(2), timing.get("related_pin"), worst(edges))
+            found[kind[0]] = (kind[1], timing.get("related_pin"), worst(edges))
     if not found:
         return []
     if set(found) != {"setup", "hold"} or found["setup"][:2] != found["hold"][:2]:
@@ -50,11 +49,9 @@ def widths(pin, port):
         if timing.attributes.get("timing_type") != "min_pulse_width":
             continue
         for kind, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
-            tables = [group for group in timing.groups if group.kind == kind]
-            if len(tables) > 1:
-                raise CharacteriseError(f"min_pulse_width of {port} has {len(tables)} {kind} tables")
-            if tables:
-                found.append(f"        $width({edge} {port}, {tables[0].numbers('values')[0]:.3f});")
+            width = liberty.first_width(timing, kind)
+            if width is not None:
+                found.append(f"        $width({edge} {port}, {width:.3f});")
     return found
 
 
@@ -63,13 +60,8 @@ def gating(group, name):
     style = group.get("clock_gating_integrated_cell")
     if style != "latch_posedge":
         raise CharacteriseError(f"{name}: no model for clock gating style {style}")
-    found = {}
-    for role in ("clock", "enable"):
-        named = [pin.arguments[0] for pin in group.all("pin") if pin.attributes.get(f"clock_gate_{role}_pin") == "true"]
-        if len(named) != 1:
-            raise CharacteriseError(f"{name}: a clock gate needs one {role} pin, not {len(named)}")
-        found[role] = named[0]
-    return found["clock"], found["enable"]
+    clock, enable, _ = liberty.gate_pins(group)
+    return clock.arguments[0], enable.arguments[0]
 
 
 def model(name, library, source):

@@ -174,7 +174,7 @@ endmodule
 
 @pytest.mark.parametrize("old, new, message", [
     ('"latch_posedge"', '"latch_negedge"', "no model for clock gating style latch_negedge"),
-    ("clock_gate_enable_pin : true;", "", "needs one enable pin, not 0"),
+    ("clock_gate_enable_pin : true;", "", "needs one clock, one enable and one out pin"),
     ("timing_type : hold_rising;", "timing_type : hold_falling;", "needs a setup and a hold to the same edge"),
 ])
 def test_verilog_model_of_a_broken_clock_gate_fails(written, old, new, message):
