@@ -16,6 +16,7 @@ yet.
 | ad_fill_1 | rails and wells only                                  | 1             |
 | ad_dlhq_1 | latch, Q follows D while GATE = 1                     | 12            |
 | ad_icg_1  | clock gate, GCLK = CLK & EN, EN latched while CLK = 0 | 15            |
+| ad_dff_1  | flip-flop, Q takes D as CLK rises                     | 20            |
 
 The row template, with every number and the rule it follows, is in doc/template.rst.
 
