@@ -23,4 +23,5 @@ ad_tap     klayout.db  not tried
 ad_fill_1  klayout.db  not tried
 ad_dlhq_1  klayout.db  not tried
 ad_icg_1   klayout.db  not tried
+ad_dff_1   klayout.db  not tried
 =========  ==========  =================

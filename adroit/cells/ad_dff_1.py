@@ -86,8 +86,8 @@ def build(layout):
     pair = latch_pair(cell, pair_left, "CLKN", "CLKP", clkn_level, clkp_level)
     (dn_pad, dn_low), (_, dn_high) = pair.data
 
-    # data inverter on the master's last VSS diffusion, whose contact the pair draws; the
-    # diffusion runs on Gat.d past the master's wider PMOS before the narrower D gate
+    # data inverter on from the master's last VSS, whose contact the pair draws. The shared
+    # diffusion runs Gat.d past the master's wider PMOS before the narrower D gate.
     shared = t.contacted_end + r("Gat.d")
     (d_column,), nmos_data = cell.stack(
         pair.tail, t.nmos_bottom, f"{N_SMALL}n", contacts="-1", anchor="bottom", ends="hh",

@@ -174,8 +174,8 @@ def latch_pair(cell, left, open_master, open_slave, low, high):
     bar = (c_level + o_level) // 2 - gate
     cell.poly(m_column, bar, inverter_column, bar + t.gate_length)
 
-    # MB from the gap pads to its gate, Gat.d clear of the master's VSS diffusion; each
-    # pad widens to its bar, which leaves no notch under Gat.b between them
+    # MB from the gap pads to its gate, Gat.d clear of the master's VSS diffusion. Each pad
+    # widens down to its bar, which leaves no notch under Gat.b between them.
     cell.poly(gap_pad - pad, mb_low, gap_pad + pad, mb_bar_low + t.gate_length)
     cell.poly(gap_pad, mb_bar_low, mb_column, mb_bar_low + t.gate_length)
     cell.poly(gap_pad - pad, mb_bar_high - t.gate_length, gap_pad + pad, mb_high)
