@@ -382,6 +382,7 @@ def parse(text):
 # ------------------------------------------------------------------------------
 
 CONSTRAINT_KIND = re.compile(r"(setup|hold)_(rising|falling)")
+PIN_NAME        = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 def constraint_kind(timing):
@@ -405,6 +406,17 @@ def first_width(timing, kind):
     if len(found) > 1:
         raise LibertyError(f"min_pulse_width of {timing.get('related_pin')} has {len(found)} {kind} tables")
     return found[0].numbers("values")[0] if found else None
+
+
+def flip_flop(cell):
+    """The clock pin and next state of a flip-flop's one ff group, clocked on a rising edge."""
+    groups = cell.all("ff")
+    if len(groups) != 1:
+        raise LibertyError(f"{cell.arguments[0]}: a flip-flop needs one ff group, not {len(groups)}")
+    clock, data = groups[0].get("clocked_on"), groups[0].get("next_state")
+    if not PIN_NAME.fullmatch(clock):
+        raise LibertyError(f"{cell.arguments[0]}: no model for a flip-flop clocked on {clock}")
+    return clock, data
 
 
 def read(path):

@@ -15,9 +15,10 @@ from adroit.characterise.grid import STATED_LOAD, STATED_SLEW
 from adroit.characterise.sequential import worst
 from adroit.lef import pin_directions
 
-TYPICAL   = "lib/adroit_tt_1p20V_25C.lib"
-GENERATOR = "python -m adroit.verilog"
-EDGES     = {"rising": "posedge", "falling": "negedge"}
+TYPICAL     = "lib/adroit_tt_1p20V_25C.lib"
+GENERATOR   = "python -m adroit.verilog"
+EDGES       = {"rising": "posedge", "falling": "negedge"}
+PULSE_EDGES = {"high": "posedge", "low": "negedge"}
 
 
 def stated(table):
@@ -26,33 +27,43 @@ def stated(table):
     return rows[STATED_SLEW][STATED_LOAD], first[STATED_SLEW], second[STATED_LOAD]
 
 
-def limits(pin, port):
-    """$setuphold of a data or enable pin, each limit the worse of its two edges at the first slews."""
+def limits(pin, port, needed=None):
+    """$setuphold of a data or enable pin, each limit the worse of its two edges at the first slews.
+
+    needed, an (edge, clock) pair such as ("rising", "CLK"), is the check that the pin must carry."""
     found = {}
     for timing in pin.all("timing"):
         kind = liberty.constraint_kind(timing)
         if kind:
             edges = [timing.table(table)[2][0][0] for table in ("rise_constraint", "fall_constraint")]
             found[kind[0]] = (kind[1], timing.get("related_pin"), worst(edges))
-    if not found:
+    if not found and not needed:
         return []
     if set(found) != {"setup", "hold"} or found["setup"][:2] != found["hold"][:2]:
         raise CharacteriseError(f"pin {port} needs a setup and a hold to the same edge of one pin")
     edge, related = found["setup"][:2]
+    if needed not in (None, (edge, related)):
+        raise CharacteriseError(f"pin {port} needs its setup and hold to {needed[1]} {needed[0]}, not {related} {edge}")
     return [f"        $setuphold({EDGES[edge]} {related}, {port}, {found['setup'][2]:.3f}, {found['hold'][2]:.3f});"]
 
 
-def widths(pin, port):
-    """$width of a clock pin's high and low pulses, at the first slew."""
-    found = []
+def widths(pin, port, needed=()):
+    """$width of a clock pin's high and low pulses, at the first slew; needed names the pulses it must carry."""
+    found = {}
     for timing in pin.all("timing"):
         if timing.attributes.get("timing_type") != "min_pulse_width":
             continue
-        for kind, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+        for kind, level in (("rise_constraint", "high"), ("fall_constraint", "low")):
             width = liberty.first_width(timing, kind)
-            if width is not None:
-                found.append(f"        $width({edge} {port}, {width:.3f});")
-    return found
+            if width is None:
+                continue
+            if level in found:
+                raise CharacteriseError(f"pin {port} has two min_pulse_width {level} pulses")
+            found[level] = width
+    missing = [level for level in needed if level not in found]
+    if missing:
+        raise CharacteriseError(f"pin {port} needs a min_pulse_width of its {' and '.join(missing)} pulse")
+    return [f"        $width({PULSE_EDGES[level]} {port}, {width:.3f});" for level, width in found.items()]
 
 
 def gating(group, name):
@@ -79,21 +90,27 @@ def model(name, library, source):
              f"module {name} ({', '.join(signals)});"]
     for port in signals:
         lines.append(f"    {directions[port].lower():<6} {port};")
-    latches = group.all("latch")
+    latches, flops = group.all("latch"), group.all("ff")
     gated = "clock_gating_integrated_cell" in group.attributes
+    clock, data = liberty.flip_flop(group) if flops else (None, None)
+    if latches:
+        data = latches[0].get("data_in")
     assigns, paths, checks, point = [], [], [], None
     for port in signals:
         if directions[port] != "OUTPUT":
             continue
         pin = group.named("pin", port)
         if gated:
-            clock, enable = gating(group, name)
-            assigns += [f"    reg {STATE};", "", "    always @(*)", f"        if (!{clock}) {STATE} = {enable};", "",
+            gate_clock, enable = gating(group, name)
+            assigns += [f"    reg {STATE};", "", "    always @(*)", f"        if (!{gate_clock}) {STATE} = {enable};", "",
                         f"    assign {port} = {logic.verilog(logic.parse(pin.get('state_function')))};"]
         elif latches and pin.get("function") == STATE:
-            enable, data = latches[0].get("enable"), latches[0].get("data_in")
+            enable = latches[0].get("enable")
             assigns += [f"    reg {STATE};", "", "    always @(*)", f"        if ({enable}) {STATE} = {data};", "",
                         f"    assign {port} = {STATE};"]
+        elif flops and pin.get("function") == STATE:
+            assigns += [f"    reg {STATE};", "", f"    always @(posedge {clock})",
+                        f"        {STATE} <= {logic.verilog(logic.parse(data))};", "", f"    assign {port} = {STATE};"]
         else:
             assigns.append(f"    assign {port} = {logic.verilog(logic.parse(pin.get('function')))};")
         for timing in pin.all("timing"):
@@ -104,15 +121,22 @@ def model(name, library, source):
                 raise CharacteriseError(f"{name}: tables of {port} differ in their indices")
             point = (slew, load)
             if timing.attributes.get("timing_type") == "rising_edge":
-                data = latches[0].get("data_in") if latches else ""
-                paths.append(f"        (posedge {related} => ({port} +: {data})) = ({rise:.3f}, {fall:.3f});")
+                if data is None:
+                    raise CharacteriseError(f"{name}: a rising_edge arc of {port} needs a latch or an ff group")
+                passed = logic.verilog(logic.parse(data))
+                paths.append(f"        (posedge {related} => ({port} +: {passed})) = ({rise:.3f}, {fall:.3f});")
             else:
                 paths.append(f"        ({related} => {port}) = ({rise:.3f}, {fall:.3f});")
     if not assigns:
         raise CharacteriseError(f"{name} has no output in {source}")
+    # A flip-flop's data pins need their setup and hold, and its clock both pulse widths
     for port in signals:
-        if directions[port] == "INPUT" and (latches or gated):
-            checks += limits(group.named("pin", port), port) + widths(group.named("pin", port), port)
+        if directions[port] == "INPUT" and (latches or flops or gated):
+            pin = group.named("pin", port)
+            if flops and port == clock:
+                checks += limits(pin, port) + widths(pin, port, ("high", "low"))
+            else:
+                checks += limits(pin, port, ("rising", clock) if flops else None) + widths(pin, port)
     lines += [""] + assigns
     if paths:
         lines += ["",

@@ -32,9 +32,10 @@ def stated(timing, kind):
 # Verilog
 # ------------------------------------------------------------------------------
 
-def test_committed_model_is_rebuilt_unchanged(root):
-    text = verilog.model("ad_inv_1", liberty.read(TYPICAL), TYPICAL)
-    assert text == (root / "verilog/ad_inv_1.v").read_text()
+@pytest.mark.parametrize("name", sorted(path.stem for path in (ROOT / "verilog").glob("*.v")))
+def test_committed_model_is_rebuilt_unchanged(root, name):
+    text = verilog.model(name, liberty.read(TYPICAL), TYPICAL)
+    assert text == (root / "verilog" / f"{name}.v").read_text()
 
 
 def test_specify_delays_are_the_stated_point_of_the_typical_tables(root):
@@ -71,9 +72,11 @@ def test_model_from_a_missing_library_fails(root, tmp_path, capsys):
 # Datasheet
 # ------------------------------------------------------------------------------
 
-def test_committed_datasheet_is_rebuilt_unchanged(root, tmp_path):
-    assert datasheet.main(["--out", str(tmp_path)]) == 0
-    assert (tmp_path / "ad_inv_1.md").read_text() == (root / "doc/datasheet/ad_inv_1.md").read_text()
+def test_committed_datasheets_are_rebuilt_unchanged(root, tmp_path):
+    committed = sorted((root / "doc" / "datasheet").glob("*.md"))
+    assert datasheet.main(["--out", str(tmp_path)] + [path.stem for path in committed]) == 0
+    for path in committed:
+        assert (tmp_path / path.name).read_text() == path.read_text(), path.name
 
 
 def test_datasheet_delays_are_the_stated_point_of_the_typical_tables(root):
