@@ -77,6 +77,7 @@ update: views lib
 	$(PYTHON) -m adroit.tech.document > doc/template.rst
 	$(PYTHON) -m adroit.flow --out flow
 	$(PYTHON) -m adroit.glitch --deck benches/icg_glitch.sp
+	$(PYTHON) -m adroit.powerup --deck benches/power_up.sp
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

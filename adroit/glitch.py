@@ -249,10 +249,11 @@ def deck(schedule=SCHEDULE, root=None):
     return "\n".join(lines) + "\n"
 
 
-def check_ports(path, root=None):
-    """Fails unless the run's cells have the port order that the deck was written for."""
+def check_ports(path, root=None, expected=None):
+    """Fails unless the run's cells have the port order that the deck was written for, this
+    bench's unless another bench gives its own {cell: ports} as expected."""
     path = Path(path)
-    for cell, order in ports(root).items():
+    for cell, order in (expected or ports(root)).items():
         try:
             found = subckt_ports(path, cell)
         except CharacteriseError as error:

@@ -91,8 +91,9 @@ The table below gives one row per finding of the design review. Severity is the 
      - medium
      - Two idle cycles come before the energy window, and a power-up bench starts each flip-flop
        from every pair of master and slave states.
-     - the power-up bench on ad_dff_1, ad_dfflb_1 and ad_dffag_1
-     - not built yet
+     - the power-up bench on ad_dff_1, ad_dfflb_1 and ad_dffag_1, with tests/test_power_up.py
+     - exists for ad_dff_1, whose schematic passes at tt and ss until its layout is drawn. The
+       idle cycles of the energy bench, ad_dfflb_1 and ad_dffag_1 are not built yet
    * - R8
      - A data-driven gate built from muxes, LECTOR ANDs and inverters is far larger than the
        self-gated flop's XOR, which tilts the crossover towards the self-gated flop.

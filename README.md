@@ -58,7 +58,7 @@ The two commands below set up the package and run the main job, then the tests w
 | `make block`    | build/block, the inverter chains, latches and clock gate placed and routed by OpenROAD-flow-scripts on the platform in flow/platform, and its summary |
 
 `make update` copies the built LEF and Liberty over the committed files and writes the Verilog
-models, the datasheets, doc/template.rst, the generated files of flow/ and the icg_glitch deck again. signoff's
+models, the datasheets, doc/template.rst, the generated files of flow/ and the icg_glitch and power_up decks again. signoff's
 rebuilt check fails while a committed view differs from the one just built, beyond 1% for a
 Liberty figure. The locked limits file is kept as an equal copy of the specification's, which
 `signoff run` compares by itself.
@@ -78,11 +78,16 @@ bench toggles GATE of ad_icg_1 and of the kit's sg13g2_lgcp_1 while CLK is high,
 writes its deck from one GATE schedule, then counts GCLK's faults and the energy per cycle from the
 run's waveform.
 
+The power_up bench starts each flip-flop from the four pairs of master and slave levels, set by
+.ic on its storage nets, with D at 0 and at 1. adroit/powerup.py writes its deck from a table of
+the flip-flops and their storage nets, then counts the starts whose Q does not take D at CLK's
+first rising edge and hold it until the next.
+
 ## 4. Layout
 
 | folder    | holds                                                            |
 |-----------|------------------------------------------------------------------|
-| adroit/   | tech (rules, layers, template), pcells, cells, lef, views, characterise, liberty, verilog, datasheet, glitch |
+| adroit/   | tech (rules, layers, template), pcells, cells, lef, views, characterise, liberty, verilog, datasheet, glitch, powerup |
 | cells/    | CDL schematics, written apart from the layout                    |
 | lef/      | committed LEF abstracts and the site                              |
 | lib/      | committed Liberty, one file per corner                            |
