@@ -11,7 +11,7 @@ from adroit.cells import CELLS, logic_cells
 from adroit.characterise import CharacteriseError, corners
 from adroit.characterise.cell import SUPPLIES
 from adroit.characterise.grid import STATED_LOAD, STATED_SLEW
-from adroit.characterise.sequential import worst
+from adroit.characterise.constraints import worst
 from adroit.liberty import CAPACITANCE, ENERGY
 from adroit.lef import pin_directions
 
@@ -250,7 +250,7 @@ def main(argv=None):
             peer = getattr(CELLS[name], "PEER", "")
             Path(options.out, f"{name}.md").write_text(sheet(name, libraries, peer, peer_library, sources))
             print(f"datasheet: {name}")
-    except CharacteriseError as error:
+    except (CharacteriseError, liberty.LibertyError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0

@@ -11,7 +11,7 @@ from pathlib import Path
 from adroit.characterise import CharacteriseError, measure, spice
 from adroit.characterise.cell import subckt_ports
 from adroit.characterise.grid import LOADS, SLEWS, STATED_LOAD, STATED_SLEW, ramp
-from adroit.characterise.sequential import present
+from adroit.characterise.constraints import present
 
 GENERATOR = "python3 -m adroit.glitch --deck"
 WAVEFORM  = "icg_glitch.txt"

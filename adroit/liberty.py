@@ -6,8 +6,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from adroit.characterise import CharacteriseError
-from adroit.characterise.measure import DELAY, SLEW_HIGH, SLEW_LOW
+from adroit.thresholds import DELAY, SLEW_HIGH, SLEW_LOW
 
 TIME        = 1e-9         # time_unit 1ns
 CAPACITANCE = 1e-12        # capacitive_load_unit 1pf
@@ -21,7 +20,7 @@ PASSIVE_TEMPLATE    = "passive_energy_template_5"
 STATE               = "IQ"         # internal node of a latch or a clock gate
 
 
-class LibertyError(CharacteriseError):
+class LibertyError(Exception):
     """A Liberty file that can't be read, or a model that can't be written."""
 
 
@@ -63,7 +62,7 @@ class InputPin:
     clock:            bool = False
     constraints:      list = field(default_factory=list)     # Constraint
     pulse:            Pulse = None
-    powers:           list = field(default_factory=list)     # characterise.sequential.PinPower
+    powers:           list = field(default_factory=list)     # characterise.power.PinPower
 
 
 @dataclass

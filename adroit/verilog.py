@@ -12,7 +12,7 @@ from adroit.cells import logic_cells
 from adroit.characterise import CharacteriseError, logic
 from adroit.characterise.cell import SUPPLIES
 from adroit.characterise.grid import STATED_LOAD, STATED_SLEW
-from adroit.characterise.sequential import worst
+from adroit.characterise.constraints import worst
 from adroit.lef import pin_directions
 
 TYPICAL   = "lib/adroit_tt_1p20V_25C.lib"
@@ -138,7 +138,7 @@ def main(argv=None):
         for name in names:
             Path(options.out, f"{name}.v").write_text(model(name, library, options.lib))
             print(f"verilog: {name}")
-    except CharacteriseError as error:
+    except (CharacteriseError, liberty.LibertyError) as error:
         print(f"verilog: {error}", file=sys.stderr)
         return 1
     return 0

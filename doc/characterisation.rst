@@ -74,8 +74,10 @@ An output must settle within 2% of its rail by the end of each edge's window, or
 ==========
 
 A latch is described by its enable, data and output pins and by its storage net, whose level is
-a function of the output. adroit/characterise/sequential.py measures the figures in the table
-below. Each run starts with the enable high, so the DC operating point holds the first data value.
+a function of the output. The table below gives the figures. In adroit/characterise, clocking.py
+measures the enable to output arc, constraints.py the setup, hold and pulse width with their pass
+rule, power.py the pin energy and leakage.py the leakage. Each run starts with the enable high, so
+the DC operating point holds the first data value.
 
 .. list-table::
    :header-rows: 1

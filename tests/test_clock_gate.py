@@ -7,12 +7,14 @@ from dataclasses import replace
 
 import pytest
 
-from adroit.characterise import CharacteriseError, clockgate, combinational, logic, measure, sequential, spice
+from adroit.characterise import CharacteriseError, clockgate, combinational, constraints, leakage, logic, measure, spice
 from adroit.characterise import __main__ as characterise
 from adroit.characterise.cell import CellView, describe
 from adroit.characterise.corners import Corner
 from adroit.characterise.grid import CONSTRAINT_SLEWS, Grid
-from adroit.characterise.sequential import STORE_SLEW, ConstraintError, PinPower, Search
+from adroit.characterise.constraints import ConstraintError, Search
+from adroit.characterise.power import PinPower
+from adroit.characterise.stimulus import STORE_SLEW
 
 VDD    = 1.2
 SLEW   = 60e-12        # every edge of the recorded cases, 20% to 80%
@@ -36,8 +38,8 @@ def judged(cases, monkeypatch, tmp_path, name, kind, edge, value, settled=None):
         return ""
     monkeypatch.setattr(spice, "run", run)
     item, value = trial(kind, edge, value)
-    found = sequential.judge_trials(ICG, CORNER, 1e-15, [(item, value)], {item: settled} if settled else {},
-                                    tmp_path / "trial", clockgate.stimulus)
+    found = constraints.judge_trials(ICG, CORNER, 1e-15, [(item, value)], {item: settled} if settled else {},
+                                     tmp_path / "trial", clockgate.stimulus)
     return found[0]
 
 
@@ -153,8 +155,8 @@ def test_trial_output_without_the_gated_clock_fails(cases, monkeypatch, tmp_path
         return ""
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(measure.MeasureError, match=r"no waveform v\(gclk\)"):
-        sequential.judge_trials(ICG, CORNER, 1e-15, [trial("high", "rise", 200e-12)], {}, tmp_path / "trial",
-                                clockgate.stimulus)
+        constraints.judge_trials(ICG, CORNER, 1e-15, [trial("high", "rise", 200e-12)], {}, tmp_path / "trial",
+                                 clockgate.stimulus)
 
 
 def test_unknown_search_kind_fails():
@@ -172,7 +174,7 @@ def search_with(monkeypatch, boundary, falling_passes=True):
     def trials(cell, corner, load, tried, settled, folder, stimulus):
         return [(falling_passes if (item.kind, item.edge) == ("high", "fall") else value >= boundary,
                  "made-up reason", (1e-10, 1e-10)) for item, value in tried]
-    monkeypatch.setattr(sequential, "judge_trials", trials)
+    monkeypatch.setattr(constraints, "judge_trials", trials)
     return clockgate.search(ICG, CORNER, 1e-15, CONSTRAINT_SLEWS[:1], "unused")
 
 
@@ -181,7 +183,7 @@ def test_search_bisects_every_kind_and_gives_the_falling_gate_of_a_high_pulse_it
     kinds = sorted((item.kind, item.edge) for item in found)
     assert kinds == sorted((kind, edge) for kind in clockgate.KINDS for edge in ("rise", "fall"))
     for item, value in found.items():
-        assert 123.4e-12 <= value < 123.4e-12 + (item.high - item.low) / 2 ** sequential.STEPS
+        assert 123.4e-12 <= value < 123.4e-12 + (item.high - item.low) / 2 ** constraints.STEPS
     high = [value for item, value in found.items() if item.kind == "high"]
     assert len(high) == 2 and high[0] == high[1]
 
@@ -223,7 +225,7 @@ def test_leakage_deck_sets_inner_nets_and_the_output(monkeypatch, tmp_path):
     netlist.write_text(".subckt made_up_icg GATE CLK GCLK VDD VSS\n.ends made_up_icg\n")
     cell = replace(ICG, netlist=netlist)
     monkeypatch.setattr(spice, "header", lambda corner: "* models\n")
-    deck = sequential.leakage_deck(cell, CORNER, clockgate.leakage_states(cell))
+    deck = leakage.leakage_deck(cell, CORNER, clockgate.leakage_states(cell))
     assert ".nodeset v(xdut3.en)=1.2" in deck and ".nodeset v(xdut3.x)=0" in deck and ".nodeset v(gclk3)=1.2" in deck
     assert "let held3_1 = v(xdut3.en)" in deck
 
@@ -242,7 +244,7 @@ def printed(held_en):
 @pytest.mark.parametrize("volts, holds", [(1.081, True), (1.079, False)])
 def test_leakage_state_whose_stored_enable_is_lost_fails(monkeypatch, tmp_path, volts, holds):
     monkeypatch.setattr(spice, "run", lambda deck, folder: printed(volts))
-    monkeypatch.setattr(sequential, "leakage_deck", lambda cell, corner, states: "")
+    monkeypatch.setattr(leakage, "leakage_deck", lambda cell, corner, states: "")
     if holds:
         assert len(clockgate.leakage(ICG, CORNER, tmp_path)) == 6
     else:

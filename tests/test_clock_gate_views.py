@@ -11,7 +11,7 @@ from adroit import datasheet, liberty, verilog
 from adroit.characterise import CharacteriseError, combinational, logic
 from adroit.characterise.corners import Corner
 from adroit.characterise.grid import CONSTRAINT_SLEWS, STATED_LOAD, STATED_SLEW, Grid
-from adroit.characterise.sequential import PinPower
+from adroit.characterise.power import PinPower
 from adroit.cells import logic_cells
 
 CORNER = Corner("tt", "tt", 1.2, 25, "made_up_tt.lib")
@@ -180,7 +180,7 @@ endmodule
 def test_verilog_model_of_a_broken_clock_gate_fails(written, old, new, message):
     path, _ = written
     library = edited(path, old, new)
-    with pytest.raises(CharacteriseError, match=message):
+    with pytest.raises((CharacteriseError, liberty.LibertyError), match=message):
         verilog.model("ad_icg_1", library, str(path))
 
 
@@ -216,7 +216,7 @@ def test_energy_per_clock_cycle_adds_the_clock_pin_charge(written):
 def test_datasheet_of_a_broken_clock_gate_fails(written, old, new, message):
     path, _ = written
     library = edited(path, old, new)
-    with pytest.raises(CharacteriseError, match=message):
+    with pytest.raises((CharacteriseError, liberty.LibertyError), match=message):
         datasheet.figures(library, "ad_icg_1")
 
 

@@ -6,9 +6,9 @@ import shutil
 
 import pytest
 
-from adroit.characterise import measure, sequential, spice
+from adroit.characterise import constraints, measure, spice, stimulus
 from adroit.characterise.cell import CellView
-from adroit.characterise.sequential import ConstraintError, Expected, Search, judge, worst
+from adroit.characterise.constraints import ConstraintError, Expected, Search, judge, worst
 
 VDD     = 1.2
 START   = 2e-10        # the case data edge starts here, its 50% point is at 0.25 ns
@@ -118,7 +118,7 @@ def test_empty_or_garbled_trial_output_fails(cases, tmp_path, monkeypatch, name,
     monkeypatch.setattr(spice, "run", run)
     trial = (Search("setup", "rise", 6e-11, 6e-11, -1e-9, 1e-9), 5e-11)
     with pytest.raises(spice.SimulationError, match=message):
-        sequential.judge_trials(LATCH, corner(), 1e-15, [trial], {}, tmp_path / "trial")
+        constraints.judge_trials(LATCH, corner(), 1e-15, [trial], {}, tmp_path / "trial")
 
 
 def test_trial_output_without_the_judged_column_fails(cases, tmp_path, monkeypatch):
@@ -129,7 +129,7 @@ def test_trial_output_without_the_judged_column_fails(cases, tmp_path, monkeypat
     monkeypatch.setattr(spice, "run", run)
     trial = (Search("hold", "rise", 6e-11, 6e-11, -1e-9, 1e-9), 5e-11)
     with pytest.raises(measure.MeasureError, match=r"no waveform v\(q\)"):
-        sequential.judge_trials(LATCH, corner(), 1e-15, [trial], {}, tmp_path / "trial")
+        constraints.judge_trials(LATCH, corner(), 1e-15, [trial], {}, tmp_path / "trial")
 
 
 # ------------------------------------------------------------------------------
@@ -145,14 +145,14 @@ def bisect_with(monkeypatch, boundary):
     """Runs the search against a made-up cell that passes every value at or above boundary."""
     def trials(cell, corner, load, tried, settled, folder, stimulus):
         return [(value >= boundary, "", (1e-10,)) for _, value in tried]
-    monkeypatch.setattr(sequential, "judge_trials", trials)
+    monkeypatch.setattr(constraints, "judge_trials", trials)
     item = Search("setup", "rise", 6e-11, 6e-11, -1e-9, 1.5e-9)
-    return sequential.search(LATCH, corner(), 1e-15, [item], "unused")[item]
+    return constraints.search(LATCH, corner(), 1e-15, [item], "unused")[item]
 
 
 def test_bisection_ends_on_the_passing_side_within_its_step(monkeypatch):
     found = bisect_with(monkeypatch, 123.4e-12)
-    step = 2.5e-9 / 2 ** sequential.STEPS
+    step = 2.5e-9 / 2 ** constraints.STEPS
     assert 123.4e-12 <= found < 123.4e-12 + step
 
 
@@ -172,11 +172,11 @@ def test_bracket_whose_tight_end_passes_is_refused(monkeypatch):
 
 @pytest.mark.parametrize("current", [0.099e-6, -0.099e-6])
 def test_window_edge_just_under_the_still_current_passes(current):
-    sequential.still({"time": [0, 1e-9], "i(vvdd)": [current, current]}, 0.5e-9, "made-up run")
+    stimulus.still({"time": [0, 1e-9], "i(vvdd)": [current, current]}, 0.5e-9, "made-up run")
 
 
 @pytest.mark.parametrize("current", [0.101e-6, -0.101e-6])
 def test_window_edge_just_over_the_still_current_fails(current):
     """An energy window that opens while the clock inverters still switch would bill their charge."""
     with pytest.raises(measure.MeasureError, match="made-up run: VDD still carries"):
-        sequential.still({"time": [0, 1e-9], "i(vvdd)": [current, current]}, 0.5e-9, "made-up run")
+        stimulus.still({"time": [0, 1e-9], "i(vvdd)": [current, current]}, 0.5e-9, "made-up run")

@@ -12,7 +12,7 @@ from adroit.characterise import CharacteriseError, combinational, logic
 from adroit.characterise.cell import describe
 from adroit.characterise.corners import Corner
 from adroit.characterise.grid import CONSTRAINT_SLEWS, STATED_SLEW, Grid
-from adroit.characterise.sequential import PinPower
+from adroit.characterise.power import PinPower
 
 CORNER = Corner("tt", "tt", 1.2, 25, "made_up_tt.lib")
 GRID   = Grid.for_drive(1)

@@ -2,6 +2,8 @@
 # test_liberty.py    Liberty libraries written and read back, and the corners
 # ------------------------------------------------------------------------------
 
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -10,7 +12,8 @@ from adroit import liberty
 from adroit.characterise import CharacteriseError, combinational, corners, logic
 from adroit.characterise.grid import Grid
 
-LIMITS  = Path(__file__).parent.parent / "signoff" / "adroit.limits.toml"
+ROOT    = Path(__file__).parent.parent
+LIMITS  = ROOT / "signoff" / "adroit.limits.toml"
 CORNER  = corners.Corner("tt", "tt", 1.2, 25, "build/lib/made_up_tt.lib")
 GRID    = Grid((0.02e-9, 0.15e-9), (1e-15, 4e-15, 12e-15))
 PRINTED = 1e-5         # relative error of six significant digits, with a margin
@@ -105,6 +108,24 @@ def test_physical_cell_has_no_pins_or_tables(library):
 def test_logic_cell_without_a_grid_fails(tmp_path):
     with pytest.raises(liberty.LibertyError, match="made_up_and has no table grid"):
         liberty.write(tmp_path / "made_up.lib", CORNER, [made_up_cell()], {}, "test_liberty.py")
+
+
+# ------------------------------------------------------------------------------
+# Place in the package
+# ------------------------------------------------------------------------------
+
+def test_liberty_imports_nothing_of_the_characteriser():
+    """The Liberty writer and reader lie below the characteriser, which imports them."""
+    script = "import sys, adroit.liberty; print(*sorted(name for name in sys.modules if name.startswith('adroit')))"
+    done = subprocess.run([sys.executable, "-c", script], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    loaded = done.stdout.split()
+    assert "adroit.liberty" in loaded and "adroit.thresholds" in loaded
+    assert [name for name in loaded if name.startswith("adroit.characterise")] == []
+
+
+def test_liberty_error_is_no_characterisation_error():
+    assert not issubclass(liberty.LibertyError, CharacteriseError)
 
 
 # ------------------------------------------------------------------------------

@@ -11,11 +11,13 @@ from pathlib import Path
 
 from adroit import liberty
 from adroit.cells import CELLS
-from adroit.characterise import CharacteriseError, clockgate, combinational, corners, logic, sequential
+from adroit.characterise import (CharacteriseError, clockgate, clocking, combinational, constraints, corners,
+                                 leakage, logic, power)
 from adroit.characterise.cell import describe
 from adroit.characterise.grid import CONSTRAINT_SLEWS, STATED_LOAD, STATED_SLEW, Grid
 from adroit.characterise import spice
 from adroit.characterise.spice import pdk_root
+from adroit.characterise.stimulus import STORE_SLEW
 from adroit.lef import pin_directions
 from adroit.tech.template import Template
 
@@ -99,7 +101,7 @@ def jobs(cells, corner, runs, single):
             found.append((cell, ("arc", transparent(cell)), folder / f"{data}_{cell.latch['output']}", single))
             found.append((cell, ("clock",), folder / f"{enable}_{cell.latch['output']}", single))
             for pin in (enable, data):
-                for index, when in enumerate(sequential.held_states(cell, pin)):
+                for index, when in enumerate(power.held_states(cell, pin)):
                     found.append((cell, ("power", pin, when), folder / f"{pin}_power{index}", single))
             for kind in ("setup", "hold", "pulse"):
                 found.append((cell, ("search", kind), folder / kind, single))
@@ -122,8 +124,8 @@ def jobs(cells, corner, runs, single):
 
 def searches(kind, slews):
     if kind == "pulse":
-        return sequential.searches(kind, (sequential.STORE_SLEW,), slews)
-    return sequential.searches(kind, slews, slews)
+        return constraints.searches(kind, (STORE_SLEW,), slews)
+    return constraints.searches(kind, slews, slews)
 
 
 def work(job, corner):
@@ -134,14 +136,14 @@ def work(job, corner):
     if cell.clock_gate:
         return gate_work(cell, corner, what, grid, load, slews_for(single), folder)
     if what[0] == "leakage":
-        return (sequential if cell.latch else combinational).leakage(cell, corner, folder)
+        return (leakage if cell.latch else combinational).leakage(cell, corner, folder)
     if what[0] == "arc":
         return combinational.characterise_arc(cell, corner, what[1], grid, folder)
     if what[0] == "clock":
-        return sequential.clock_arc(cell, corner, grid, folder)
+        return clocking.clock_arc(cell, corner, grid, folder)
     if what[0] == "power":
-        return sequential.pin_power(cell, corner, grid, what[1], what[2], folder)
-    return sequential.search(cell, corner, load, searches(what[1], slews_for(single)), folder)
+        return power.pin_power(cell, corner, grid, what[1], what[2], folder)
+    return constraints.search(cell, corner, load, searches(what[1], slews_for(single)), folder)
 
 
 def gate_work(cell, corner, what, grid, load, slews, folder):
@@ -177,9 +179,9 @@ def assemble_latch(cell, results, single):
     mine = {what: result for (name, what), result in results.items() if name == cell.name}
     through = mine["arc", data, output]
     opened = mine["clock",]
-    powers = {pin: [mine["power", pin, when] for when in sequential.held_states(cell, pin)] for pin in (enable, data)}
+    powers = {pin: [mine["power", pin, when] for when in power.held_states(cell, pin)] for pin in (enable, data)}
     pulses = mine["search", "pulse"]
-    pulse = liberty.Pulse(slews, [sequential.worst([value for item, value in pulses.items() if item.clock_slew == slew])
+    pulse = liberty.Pulse(slews, [constraints.worst([value for item, value in pulses.items() if item.clock_slew == slew])
                                   for slew in slews])
     data_pin = liberty.InputPin(
         data, max([through.rise_capacitance] + [power.rise_capacitance for power in powers[data]]),
@@ -205,7 +207,7 @@ def assemble_clock_gate(cell, results, single):
     powers = {pin: [mine["power", pin, when] for when in states] for pin, states in clockgate.held_states(cell).items()}
     found = {kind: {item: value for item, value in mine["search",].items() if item.kind == kind}
              for kind in clockgate.KINDS}
-    widths = {kind: [sequential.worst([value for item, value in found[kind].items() if item.clock_slew == slew])
+    widths = {kind: [constraints.worst([value for item, value in found[kind].items() if item.clock_slew == slew])
                      for slew in slews] for kind in ("high", "low")}
     enable_pin = liberty.InputPin(
         enable, max(power.rise_capacitance for power in powers[enable]),
@@ -302,7 +304,7 @@ def main(argv=None):
         for cell in logic_cells + peer_cells:
             seconds = sum(spent for folder, spent in spice.SPENT.items() if cell.name in folder.parts)
             print(f"characterise: {cell.name} took {seconds:.1f} s of ngspice processor time")
-    except CharacteriseError as error:
+    except (CharacteriseError, liberty.LibertyError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     return 0

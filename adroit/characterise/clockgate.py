@@ -5,12 +5,13 @@
 from dataclasses import replace
 from pathlib import Path
 
-from adroit.characterise import CharacteriseError, logic, measure, sequential, spice
+from adroit.characterise import CharacteriseError, constraints, logic, measure, power, spice
 from adroit.characterise.cell import node
 from adroit.characterise.combinational import TABLES, ArcResult, measure_edge
+from adroit.characterise.constraints import ConstraintError, Expected, Search, present, pulse_points
 from adroit.characterise.grid import LEAD, ramp, window
-from adroit.characterise.sequential import (PREPARE, QUIET, STORE_SLEW, ConstraintError, Expected, Search, Wave,
-                                            present, pulse_points, still)
+from adroit.characterise.leakage import leakage as leakage_of_states, storage_levels
+from adroit.characterise.stimulus import PREPARE, QUIET, STORE_SLEW, Wave, deck, saved, step_for, still, transient
 from adroit.liberty import STATE
 
 KINDS = ("setup", "hold", "high", "low")     # constraint searches, high and low being CLK pulse widths
@@ -56,9 +57,9 @@ def clock_deck(cell, corner, grid):
                  .to(at["gated"], length, 0),
                  enable: Wave(1).to(at["gate"], store, 0)}
         points = {pin: wave.points(corner.vdd) for pin, wave in waves.items()}
-        runs.append(sequential.transient(points, {output: load}, at["stop"], sequential.step_for(slew, STORE_SLEW),
-                                         clock_run_name(slew_index, load_index), sequential.saved(cell)))
-    return sequential.deck(cell, corner, f"{clock} to {output}", runs)
+        runs.append(transient(points, {output: load}, at["stop"], step_for(slew, STORE_SLEW),
+                              clock_run_name(slew_index, load_index), saved(cell)))
+    return deck(cell, corner, f"{clock} to {output}", runs)
 
 
 def clock_arc(cell, corner, grid, folder):
@@ -119,7 +120,7 @@ def pin_power(cell, corner, grid, pin, when, folder):
     """A pin moving and returning at each slew, with the enable latched at 0, so the gated clock stays low."""
     _, _, output = pins(cell)
     setup = held_states(cell)[pin][when]
-    return sequential.held_power(cell, corner, grid, pin, when, setup, {output: 0}, folder)
+    return power.held_power(cell, corner, grid, pin, when, setup, {output: 0}, folder)
 
 
 # ------------------------------------------------------------------------------
@@ -134,17 +135,17 @@ def leakage_states(cell):
     found = []
     for level in (0, 1):
         found.append((f"!{clock}&{'' if level else '!'}{enable}&!{output}", {clock: 0, enable: level},
-                      sequential.storage_levels(cell, {STATE: level}) | {output: 0}))
+                      storage_levels(cell, {STATE: level}) | {output: 0}))
     for level in (0, 1):
         for stored in (0, 1):
-            held = sequential.storage_levels(cell, {STATE: stored}) | {output: stored}
+            held = storage_levels(cell, {STATE: stored}) | {output: stored}
             found.append((f"{clock}&{'' if level else '!'}{enable}&{'' if stored else '!'}{output}",
                           {clock: 1, enable: level}, held))
     return found
 
 
 def leakage(cell, corner, folder):
-    return sequential.leakage(cell, corner, folder, leakage_states(cell))
+    return leakage_of_states(cell, corner, folder, leakage_states(cell))
 
 
 # ------------------------------------------------------------------------------
@@ -214,9 +215,9 @@ def stimulus(cell, search, value, vdd):
 def searches(kind, slews):
     """Setup and hold by GATE and CLK slew, pulse widths by CLK slew; a high pulse with GATE rising alone."""
     if kind in ("setup", "hold"):
-        return sequential.searches(kind, slews, slews)
+        return constraints.searches(kind, slews, slews)
     edges = ("rise",) if kind == "high" else ("rise", "fall")
-    return [Search(kind, edge, STORE_SLEW, slew, *sequential.bracket("pulse", STORE_SLEW, slew))
+    return [Search(kind, edge, STORE_SLEW, slew, *constraints.bracket("pulse", STORE_SLEW, slew))
             for slew in slews for edge in edges]
 
 
@@ -226,14 +227,14 @@ def search(cell, corner, load, slews, folder):
     Every kind shares one ngspice process per bisection step, since each start costs the loading
     of the kit's models."""
     folder = Path(folder)
-    found = sequential.search(cell, corner, load, [item for kind in KINDS for item in searches(kind, slews)],
-                              folder, stimulus)
+    found = constraints.search(cell, corner, load, [item for kind in KINDS for item in searches(kind, slews)],
+                               folder, stimulus)
 
     # A GATE that falls before a high pulse leaves the gated clock low at any width, so no width
     # fails and there is nothing to bisect. It is judged once at the width found for a rising GATE.
     enable, _, _ = pins(cell)
     trials = [(replace(item, edge="fall"), value) for item, value in found.items() if item.kind == "high"]
-    for (item, value), (passed, reason, _) in zip(trials, sequential.judge_trials(
+    for (item, value), (passed, reason, _) in zip(trials, constraints.judge_trials(
             cell, corner, load, trials, {}, folder / "falling", stimulus)):
         if not passed:
             raise ConstraintError(f"{cell.name} {item.name} at {corner.name}: fails at {value * 1e12:.1f} ps, "

@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 from adroit.characterise import CharacteriseError
-from adroit.characterise.measure import SLEW_HIGH, SLEW_LOW
+from adroit.thresholds import SLEW_HIGH, SLEW_LOW
 
 # Input slews (20% to 80%) and loads of a drive-1 cell; a cell of drive N takes N times the loads.
 SLEWS = (0.02e-9, 0.06e-9, 0.15e-9, 0.5e-9, 1.5e-9)

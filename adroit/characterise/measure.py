@@ -6,10 +6,8 @@ import math
 from bisect import bisect_left
 
 from adroit.characterise import CharacteriseError
+from adroit.thresholds import DELAY, SLEW_HIGH, SLEW_LOW
 
-DELAY      = 0.5       # share of the swing for input and output delay points
-SLEW_LOW   = 0.2
-SLEW_HIGH  = 0.8
 EDGES      = ("rise", "fall")
 ROUNDING   = 1e-6      # share of a waveform's span treated as its end
 
