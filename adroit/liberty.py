@@ -17,7 +17,7 @@ ENERGY_TEMPLATE     = "energy_template_5x5"
 CONSTRAINT_TEMPLATE = "constraint_template_2x2"
 PULSE_TEMPLATE      = "pulse_template_2"
 PASSIVE_TEMPLATE    = "passive_energy_template_5"
-STATE               = "IQ"         # internal node of a latch or a clock gate
+STATE               = "IQ"         # internal node of a latch, a clock gate or a flip-flop
 
 
 class LibertyError(Exception):
@@ -75,6 +75,7 @@ class Cell:
     physical:   str = ""                                     # filler or tap for cells with no logic
     latch:      dict = None                                  # enable and data_in of a latch
     clock_gate: dict = None                                  # enable, clock and output of a clock gate
+    flip_flop:  dict = None                                  # clocked_on and next_state of a flip-flop
 
 
 def _numbers(values, scale):
@@ -235,6 +236,9 @@ def _cell(cell, slews, loads):
     if cell.latch:
         lines += [f"    latch ({STATE}, {STATE}N) {{", f'      enable : "{cell.latch["enable"]}";',
                   f'      data_in : "{cell.latch["data_in"]}";', "    }"]
+    if cell.flip_flop:
+        lines += [f"    ff ({STATE}, {STATE}N) {{", f'      clocked_on : "{cell.flip_flop["clocked_on"]}";',
+                  f'      next_state : "{cell.flip_flop["next_state"]}";', "    }"]
     lines.append("  }")
     return lines
 

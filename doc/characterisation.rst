@@ -190,14 +190,83 @@ energy of a rise and a fall at the stated point plus the clock's ``rise_capacita
 VDD\ :sup:`2`. Gated off, the energy is the clock pin's own with the enable at 0. Gated on, it is
 that of the clock to gated clock arc, which leaves out the load's CV\ :sup:`2`.
 
-6. Runs
+6. Flip-flops
+=============
+
+A flip-flop is described by its clock, data and output pins and by its storage nets, whose levels
+are functions of the stored value ``IQ`` and of the master's level ``IQM``. The master holds D
+while the clock is low and ``IQ`` while it is high. Liberty gives the cell an ``ff (IQ, IQN)``
+group with ``clocked_on`` and ``next_state`` at the end of the cell, and the output the function
+``IQ``. The slave's closed loop has no defined DC operating point, so every run starts with a
+clock rise that stores a known D, and the output is judged only after that edge has settled.
+Each later phase of a constraint run is held at least 0.5 ns, about twice the least clock pulse
+found at ss. The modules named in section 4 measure the figures in the table below with its pass
+rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Run
+   * - clock to output
+     - The clock rises to store D at 0, falls, D rises, and the clock rises at the table's slew.
+       The clock then falls, D falls and the clock rises again. The output's delay, slew and
+       energy are measured from those two rises on the grid of section 2. The arc is
+       ``rising_edge`` and ``non_unate``.
+   * - setup and hold
+     - After the storing rise the clock falls, and D moves before (``setup_rising``) or after
+       (``hold_rising``) the next rise. Tables are 2 by 2, with the data slew as ``index_1`` and the
+       clock slew as ``index_2``, both 0.06 and 1.5 ns. ``rise_constraint`` is for rising data and
+       ``fall_constraint`` for falling data. The rise must pass the new D with the output's settled
+       delay from the clock in setup, and must leave the old D within half swing in hold.
+   * - minimum high pulse
+     - D changes while the clock is low after the storing rise, then the clock rises and falls
+       after a given width. The output must take the new D with its settled delay from the clock's
+       rise and keep it after the fall. It is written as ``rise_constraint`` of the clock's
+       ``min_pulse_width`` group.
+   * - minimum low pulse
+     - D changes while the clock is high after the storing rise, then the clock falls and rises
+       after a given width. The rise that ends the pulse must pass the new D by the rule of setup.
+       It is written as ``fall_constraint``.
+   * - pin energy
+     - The clock moves and returns with D held at 0 and at 1, the output equal to D (``when``
+       ``!D&!Q`` and ``D&Q``). D moves and returns with the clock low and with it high, the output
+       held (``!CLK`` and ``CLK``). Each is written as ``internal_power`` by input slew.
+   * - pin capacitance
+     - The greatest charge over VDD of the runs that move the pin, with the clock's rises of the
+       clock to output arc.
+   * - leakage
+     - One copy of the cell for each of the eight states of D, the clock and the stored value,
+       with ``.nodeset`` on the storage nets and the output. The master's nets take D's level while
+       the clock is low and the stored value while it is high. A state whose output or storage net
+       does not settle within 10% of its level fails.
+
+Both pulse widths are searched for each D edge at each clock slew, and the greater width is
+written. The datasheet's energy per clock cycle with D held is the clock's ``rise_power`` plus
+``fall_power`` in that state plus its ``rise_capacitance`` times VDD\ :sup:`2`, as for a latch.
+
+A kit cell set beside ours may have pins that ours lacks, such as the active-low reset RESET_B of
+sg13g2_dfrbpq_1. Such a pin is tied at its level in the cell's module and is no pin of the
+characterised view. Every deck holds it with a DC source at that level, and the energy and leakage
+count the power of that source as they count VDD's.
+
+ad_dff_1 has no layout yet, so its figures so far come from a netlist of its schematic, the
+devices of cells/ad_dff_1.cdl with no wiring, at tt and ss. sg13g2_dfrbpq_1 was run at the stated
+point at tt on its extracted netlist, with RESET_B held high. The two corners of ad_dff_1 took 680 s
+of ngspice processor time on a machine shared with other jobs, over the 8 minutes that the budget
+gives a flip-flop. Three quarters of that time is the searches, whose 24 points of 14 trials each
+are set by the tables and the bisection.
+
+7. Runs
 =======
 
 One ngspice process, on one thread, runs each cell, corner and arc, and sweeps the grid and the
 side states inside one run. Leakage is one more process per cell and corner. A latch's setup,
 hold and pulse width searches each take one process per bisection step, which runs every table
 entry and data edge of that step. A clock gate's four searches share one process per step, since
-each start loads the kit's models, and one more judges the high pulse's falling enable. A pool of
+each start loads the kit's models, and one more judges the high pulse's falling enable. A
+flip-flop's four searches share one process per step in the same way. A pool of
 one worker per core runs the processes, each in its own folder under build/characterise, which is
 emptied before the run. An ngspice error, a missing or unreadable waveform, or an edge that does
 not cross a threshold stops the characterisation with the cell, arc and grid point named.

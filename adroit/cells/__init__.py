@@ -14,9 +14,9 @@ CELLS = {
 
 
 def logic_cells():
-    """Cells with a Liberty function, a latch or a clock gate, which are characterised and modelled."""
+    """Cells with a Liberty function, a latch, a clock gate or a flip-flop, which are characterised and modelled."""
     return [name for name, module in CELLS.items()
-            if any(getattr(module, key, None) for key in ("FUNCTIONS", "LATCH", "CLOCK_GATE"))]
+            if any(getattr(module, key, None) for key in ("FUNCTIONS", "LATCH", "CLOCK_GATE", "FLIP_FLOP"))]
 
 
 def peers():

@@ -17,7 +17,6 @@ from adroit.characterise.cell import describe
 from adroit.characterise.grid import CONSTRAINT_SLEWS, STATED_LOAD, STATED_SLEW, Grid
 from adroit.characterise import spice
 from adroit.characterise.spice import pdk_root
-from adroit.characterise.stimulus import STORE_SLEW
 from adroit.lef import pin_directions
 from adroit.tech.template import Template
 
@@ -59,13 +58,15 @@ def views(names, extracted, peers):
         _, directions = pin_directions(f"cells/{name}.cdl", name)
         functions = getattr(module, "FUNCTIONS", {})
         latch, gate = getattr(module, "LATCH", None), getattr(module, "CLOCK_GATE", None)
+        flip_flop = getattr(module, "FLIP_FLOP", None)
         logic_cells.append(describe(name, Path(extracted, f"{name}.spice"), directions, functions,
-                                    module.DRIVE, area, latch, getattr(module, "STORAGE", None), gate))
+                                    module.DRIVE, area, latch, getattr(module, "STORAGE", None), gate, flip_flop))
         peer = getattr(module, "PEER", "")
         if peers and peer:
             peer_cells.append(describe(peer, Path(extracted, f"{peer}.spice"), directions, functions,
                                        module.DRIVE, peer_area(peer, pdk_root()), latch,
-                                       getattr(module, "PEER_STORAGE", None), gate))
+                                       getattr(module, "PEER_STORAGE", None), gate, flip_flop,
+                                       getattr(module, "PEER_TIES", None)))
     return logic_cells, physical, peer_cells
 
 
@@ -116,6 +117,15 @@ def jobs(cells, corner, runs, single):
             found.append((cell, ("search",), folder / "search", single))
             found.append((cell, ("leakage",), folder / "leakage", single))
             continue
+        if cell.flip_flop:
+            clock, output = cell.flip_flop["clock"], cell.flip_flop["output"]
+            found.append((cell, ("clock",), folder / f"{clock}_{output}", single))
+            for pin, states in power.flip_flop_held_states(cell).items():
+                for index, when in enumerate(states):
+                    found.append((cell, ("power", pin, when), folder / f"{pin}_power{index}", single))
+            found.append((cell, ("search",), folder / "search", single))
+            found.append((cell, ("leakage",), folder / "leakage", single))
+            continue
         for arc in logic.arcs(cell.functions, cell.inputs):
             found.append((cell, ("arc", arc), folder / f"{arc.related}_{arc.output}", single))
         found.append((cell, ("leakage",), folder / "leakage", single))
@@ -124,7 +134,7 @@ def jobs(cells, corner, runs, single):
 
 def searches(kind, slews):
     if kind == "pulse":
-        return constraints.searches(kind, (STORE_SLEW,), slews)
+        return constraints.pulse_searches(kind, slews)
     return constraints.searches(kind, slews, slews)
 
 
@@ -135,6 +145,8 @@ def work(job, corner):
     load = Grid.for_drive(cell.drive).loads[0]
     if cell.clock_gate:
         return gate_work(cell, corner, what, grid, load, slews_for(single), folder)
+    if cell.flip_flop:
+        return flip_flop_work(cell, corner, what, grid, load, slews_for(single), folder)
     if what[0] == "leakage":
         return (leakage if cell.latch else combinational).leakage(cell, corner, folder)
     if what[0] == "arc":
@@ -154,6 +166,16 @@ def gate_work(cell, corner, what, grid, load, slews, folder):
     if what[0] == "search":
         return clockgate.search(cell, corner, load, slews, folder)
     return clockgate.leakage(cell, corner, folder)
+
+
+def flip_flop_work(cell, corner, what, grid, load, slews, folder):
+    if what[0] == "clock":
+        return clocking.clock_arc(cell, corner, grid, folder)
+    if what[0] == "power":
+        return power.flip_flop_power(cell, corner, grid, what[1], what[2], folder)
+    if what[0] == "search":
+        return constraints.flip_flop_search(cell, corner, load, slews, folder)
+    return leakage.leakage(cell, corner, folder)
 
 
 def key(what):
@@ -225,6 +247,33 @@ def assemble_clock_gate(cell, results, single):
                         clock_gate={"enable": enable, "clock": clock, "output": output})
 
 
+def assemble_flip_flop(cell, results, single):
+    clock, data, output = cell.flip_flop["clock"], cell.flip_flop["next_state"], cell.flip_flop["output"]
+    grid, slews = grid_for(cell, single), slews_for(single)
+    mine = {what: result for (name, what), result in results.items() if name == cell.name}
+    captured = mine["clock",]
+    powers = {pin: [mine["power", pin, when] for when in states]
+              for pin, states in power.flip_flop_held_states(cell).items()}
+    found = {kind: {item: value for item, value in mine["search",].items() if item.kind == kind}
+             for kind in constraints.FLIP_FLOP_KINDS}
+    widths = {kind: [constraints.worst([value for item, value in found[kind].items() if item.clock_slew == slew])
+                     for slew in slews] for kind in ("high", "low")}
+    data_pin = liberty.InputPin(
+        data, max(held.rise_capacitance for held in powers[data]),
+        max(held.fall_capacitance for held in powers[data]), grid.slews[-1],
+        constraints=[constraint("setup_rising", clock, found["setup"], slews),
+                     constraint("hold_rising", clock, found["hold"], slews)],
+        powers=powers[data])
+    clock_pin = liberty.InputPin(
+        clock, max([captured.rise_capacitance] + [held.rise_capacitance for held in powers[clock]]),
+        max(held.fall_capacitance for held in powers[clock]), grid.slews[-1],
+        clock=True, pulse=liberty.Pulse(slews, widths["high"], widths["low"]), powers=powers[clock])
+    inputs = sorted([data_pin, clock_pin], key=lambda pin: cell.inputs.index(pin.name))
+    outputs = [liberty.OutputPin(output, liberty.STATE, grid.loads[-1], [captured])]
+    return liberty.Cell(cell.name, cell.area, inputs, outputs, mine["leakage",],
+                        flip_flop={"clocked_on": clock, "next_state": data})
+
+
 def assemble(cells, results, single):
     """Liberty cells from the finished jobs of one corner."""
     written = []
@@ -234,6 +283,9 @@ def assemble(cells, results, single):
             continue
         if cell.clock_gate:
             written.append(assemble_clock_gate(cell, results, single))
+            continue
+        if cell.flip_flop:
+            written.append(assemble_flip_flop(cell, results, single))
             continue
         grid = grid_for(cell, single)
         arcs = [result for (name, what), result in results.items() if name == cell.name and what[0] == "arc"]

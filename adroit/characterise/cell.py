@@ -11,6 +11,7 @@ from adroit.characterise import logic
 from adroit.liberty import STATE
 
 SUPPLIES = ("VDD", "VSS")
+MASTER   = "IQM"          # a flip-flop master's stored level, which Liberty does not name
 
 
 @dataclass(frozen=True)
@@ -24,8 +25,10 @@ class CellView:
     drive:      int
     area:       float       # square micrometres
     latch:      dict = None # enable, data_in and output pins of a latch
-    storage:    dict = None # inner net: its level as a function of a latch's output or a clock gate's IQ
+    storage:    dict = None # inner net: its level as a function of a latch's output or a stored state
     clock_gate: dict = None # enable, clock and output pins of a clock gate
+    flip_flop:  dict = None # clock, next_state and output pins of a flip-flop
+    ties:       dict = None # port held at a level in every deck: 0 or 1
 
 
 def subckt_ports(netlist, name):
@@ -40,13 +43,21 @@ def subckt_ports(netlist, name):
     raise CharacteriseError(f"{path} has no subcircuit {name}")
 
 
-def describe(name, netlist, directions, functions, drive, area, latch=None, storage=None, clock_gate=None):
-    """A cell view, checked against its netlist's ports and its functions' pins."""
+def describe(name, netlist, directions, functions, drive, area, latch=None, storage=None, clock_gate=None,
+             flip_flop=None, ties=None):
+    """A cell view, checked against its netlist's ports and its functions' pins; tied ports are no pins of it."""
     ports = subckt_ports(netlist, name)
     missing = [port for port in SUPPLIES if port not in ports]
     if missing:
         raise CharacteriseError(f"{name}: netlist lacks supply port {', '.join(missing)}")
-    signals = [port for port in ports if port not in SUPPLIES]
+    ties = dict(ties or {})
+    stray = [port for port in ties if port not in ports or port in SUPPLIES or port in directions]
+    if stray:
+        raise CharacteriseError(f"{name}: tied {', '.join(stray)} must be a port of the netlist and no pin of the cell")
+    wrong = [port for port, level in ties.items() if level not in (0, 1)]
+    if wrong:
+        raise CharacteriseError(f"{name}: tied {', '.join(wrong)} must be held at 0 or 1")
+    signals = [port for port in ports if port not in SUPPLIES and port not in ties]
     unknown = [port for port in signals if directions.get(port) not in ("INPUT", "OUTPUT")]
     if unknown:
         raise CharacteriseError(f"{name}: no input or output direction for {', '.join(unknown)}")
@@ -54,19 +65,25 @@ def describe(name, netlist, directions, functions, drive, area, latch=None, stor
     outputs = tuple(port for port in signals if directions[port] == "OUTPUT")
     parsed = {output: logic.parse(text) for output, text in functions.items()}
     if latch:
-        pins = stored_pins(name, "latch", latch, ("enable", "data_in"), inputs, outputs, storage, latch.get("output"))
-        return CellView(name, Path(netlist), ports, inputs, outputs, {}, drive, positive(name, area), pins, dict(storage))
+        pins = stored_pins(name, "latch", latch, ("enable", "data_in"), inputs, outputs, storage, {latch.get("output")})
+        return CellView(name, Path(netlist), ports, inputs, outputs, {}, drive, positive(name, area), pins, dict(storage),
+                        ties=ties)
     if clock_gate:
-        pins = stored_pins(name, "clock gate", clock_gate, ("enable", "clock"), inputs, outputs, storage, STATE)
+        pins = stored_pins(name, "clock gate", clock_gate, ("enable", "clock"), inputs, outputs, storage, {STATE})
         return CellView(name, Path(netlist), ports, inputs, outputs, {}, drive, positive(name, area), None,
-                        dict(storage), pins)
+                        dict(storage), pins, ties=ties)
+    if flip_flop:
+        pins = stored_pins(name, "flip-flop", flip_flop, ("clock", "next_state"), inputs, outputs, storage,
+                           {STATE, MASTER})
+        return CellView(name, Path(netlist), ports, inputs, outputs, {}, drive, positive(name, area), None,
+                        dict(storage), None, pins, ties)
     if set(parsed) != set(outputs):
         raise CharacteriseError(f"{name}: functions given for {sorted(parsed)}, outputs are {list(outputs)}")
     for output, function in parsed.items():
         stray = logic.pins(function) - set(inputs)
         if stray:
             raise CharacteriseError(f"{name}: function of {output} names {', '.join(sorted(stray))}, no input")
-    return CellView(name, Path(netlist), ports, inputs, outputs, parsed, drive, positive(name, area))
+    return CellView(name, Path(netlist), ports, inputs, outputs, parsed, drive, positive(name, area), ties=ties)
 
 
 def positive(name, area):
@@ -75,10 +92,10 @@ def positive(name, area):
     return area
 
 
-def stored_pins(name, kind, pins, driven, inputs, outputs, storage, state):
-    """The pins of a latch or clock gate: the driven ones its inputs, its output the only output.
+def stored_pins(name, kind, pins, driven, inputs, outputs, storage, states):
+    """The pins of a latch, clock gate or flip-flop: the driven ones its inputs, its output the only output.
 
-    Each storage net's level must be a function of the stored state alone."""
+    Each storage net's level must be a function of the stored states alone."""
     missing = [key for key in driven + ("output",) if key not in pins]
     if missing:
         raise CharacteriseError(f"{name}: {kind} lacks {', '.join(missing)}")
@@ -88,9 +105,10 @@ def stored_pins(name, kind, pins, driven, inputs, outputs, storage, state):
     if not storage:
         raise CharacteriseError(f"{name}: a {kind} needs its storage nets for the leakage states")
     for net, function in storage.items():
-        stray = logic.pins(logic.parse(function)) - {state}
+        stray = logic.pins(logic.parse(function)) - states
         if stray:
-            raise CharacteriseError(f"{name}: storage net {net} is given by {', '.join(sorted(stray))}, not by {state}")
+            raise CharacteriseError(f"{name}: storage net {net} is given by {', '.join(sorted(stray))}, "
+                                    f"not by {' or '.join(sorted(states))}")
     return dict(pins)
 
 

@@ -8,10 +8,11 @@ from pathlib import Path
 from adroit.characterise import CharacteriseError, constraints, logic, measure, power, spice
 from adroit.characterise.cell import node
 from adroit.characterise.combinational import TABLES, ArcResult, measure_edge
-from adroit.characterise.constraints import ConstraintError, Expected, Search, present, pulse_points
+from adroit.characterise.constraints import ConstraintError, Expected, present, pulse_points
 from adroit.characterise.grid import LEAD, ramp, window
 from adroit.characterise.leakage import leakage as leakage_of_states, storage_levels
-from adroit.characterise.stimulus import PREPARE, QUIET, STORE_SLEW, Wave, deck, saved, step_for, still, transient
+from adroit.characterise.stimulus import (PREPARE, QUIET, STORE_SLEW, Wave, deck, saved, step_for, still, transient,
+                                          waveforms)
 from adroit.liberty import STATE
 
 KINDS = ("setup", "hold", "high", "low")     # constraint searches, high and low being CLK pulse widths
@@ -78,7 +79,7 @@ def clock_arc(cell, corner, grid, folder):
         load = grid.loads[load_index]
         at = clock_schedule(grid.slews[slew_index], load, cell.drive)
         name = clock_run_name(slew_index, load_index)
-        waves = spice.read_waveforms(folder / f"{name}.txt")
+        waves = waveforms(cell, folder / f"{name}.txt")
         edges = {"rise": ("rise", at["rise"], at["fall"]), "fall": ("fall", at["fall"], at["again"]),
                  "gated": ("fall", at["gated"], at["stop"])}
         found = {}
@@ -216,9 +217,7 @@ def searches(kind, slews):
     """Setup and hold by GATE and CLK slew, pulse widths by CLK slew; a high pulse with GATE rising alone."""
     if kind in ("setup", "hold"):
         return constraints.searches(kind, slews, slews)
-    edges = ("rise",) if kind == "high" else ("rise", "fall")
-    return [Search(kind, edge, STORE_SLEW, slew, *constraints.bracket("pulse", STORE_SLEW, slew))
-            for slew in slews for edge in edges]
+    return constraints.pulse_searches(kind, slews, ("rise",) if kind == "high" else ("rise", "fall"))
 
 
 def search(cell, corner, load, slews, folder):

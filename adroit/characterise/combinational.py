@@ -53,11 +53,12 @@ def run_name(side, slew_index, load_index):
 
 
 def circuit(cell, corner):
-    """The cell with its supplies, an idle source on every input and a load on every output."""
+    """The cell with its supplies, idle sources on its inputs, DC sources on its tied ports, loads on its outputs."""
     nodes = " ".join(node(port) for port in cell.ports)
     lines = [f".include {Path(cell.netlist).resolve()}", f"xdut {nodes} {cell.name}",
              f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0"]
     lines += [f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in cell.inputs]
+    lines += [f"v{node(port)} {node(port)} 0 {corner.vdd * level:g}" for port, level in (cell.ties or {}).items()]
     lines += [f"c{node(pin)} {node(pin)} 0 1e-15" for pin in cell.outputs]
     return lines
 
@@ -175,6 +176,7 @@ def leakage_deck(cell, corner):
     lines += [".control"]
     for index, state in enumerate(logic.states(cell.inputs)):
         terms = [f"{corner.vdd:g} * i(vvdd)"]
+        terms += [f"{corner.vdd * level:g} * i(v{node(port)})" for port, level in (cell.ties or {}).items()]
         for pin, level in state.items():
             volts = corner.vdd * level
             lines.append(f"alter @v{node(pin)}[pwl] = {pwl([(0, volts), (1, volts)])}")

@@ -8,7 +8,7 @@ from pathlib import Path
 from adroit.characterise import CharacteriseError, measure, spice
 from adroit.characterise.cell import node
 from adroit.characterise.grid import LEAD, ramp
-from adroit.characterise.stimulus import PREPARE, QUIET, STORE_SLEW, deck, saved, step_for, transient
+from adroit.characterise.stimulus import PHASE, PREPARE, QUIET, STORE_SLEW, deck, saved, step_for, transient
 
 # ------------------------------------------------------------------------------
 # Constants
@@ -19,6 +19,8 @@ PUSH_OUT     = 0.10     # share by which a constrained delay may exceed its sett
 HALF_SWING   = 0.50     # share of the swing an output that must hold may move
 STEPS        = 12       # bisection steps of every constraint search
 SPAN         = 2.5e-9   # the least bracket of a constraint search
+
+FLIP_FLOP_KINDS = ("setup", "hold", "high", "low")   # high and low being CLK pulse widths
 
 
 class ConstraintError(CharacteriseError):
@@ -141,6 +143,11 @@ def searches(kind, data_slews, clock_slews):
     return found
 
 
+def pulse_searches(kind, slews, edges=("rise", "fall")):
+    """Pulse width searches by clock slew, the data moving at the store slew before the pulse."""
+    return [Search(kind, edge, STORE_SLEW, slew, *bracket("pulse", STORE_SLEW, slew)) for slew in slews for edge in edges]
+
+
 def pulse_points(start, length, width, vdd):
     """A high pulse whose 50% points are width apart; under a whole edge it is a clipped triangle."""
     rise = start - length / 2
@@ -182,6 +189,64 @@ def latch_stimulus(cell, search, value, vdd):
     else:
         expected = Expected(f"v({node(output)})", old, False, 0.0, stop)
     return points, stop, (expected,)
+
+
+# ------------------------------------------------------------------------------
+# Flip-flop stimulus
+# ------------------------------------------------------------------------------
+
+def flip_flop_stimulus(cell, search, value, vdd):
+    """Source points, the run's end and Q's expectation for one value of a flip-flop search.
+
+    Every trial starts with a CLK rise that stores the old D, since the operating point of the
+    slave's closed loop is arbitrary, and Q is judged only after that edge has settled. Setup and
+    hold move D before or after the next rise, which must pass the new D in setup and the old one
+    in hold. A low pulse follows a D change while CLK is high, and the rise that ends it must pass
+    the new D. A high pulse follows a D change while CLK is low, and Q must take the new D and keep
+    it after CLK falls."""
+    clock, data, output = cell.flip_flop["clock"], cell.flip_flop["next_state"], cell.flip_flop["output"]
+    clock_length, data_length = ramp(search.clock_slew), ramp(search.data_slew)
+    store = ramp(STORE_SLEW)
+    old = 0 if search.edge == "rise" else 1
+    new = 1 - old
+    q, trigger = f"v({node(output)})", f"v({node(clock)})"
+    stored = [(0.0, 0.0), (LEAD, 0.0), (LEAD + store, vdd)]
+    held = LEAD + store + PHASE
+    fallen = stored + [(held, vdd), (held + store, 0.0)]
+
+    # setup and hold, on the rise after a low phase
+    if search.kind in ("setup", "hold"):
+        opened = held + store + PHASE
+        ahead = value if search.kind == "setup" else -value
+        rises = opened + max(clock_length / 2, ahead + data_length / 2)
+        moved = rises - ahead
+        points = {clock: fallen + [(rises - clock_length / 2, 0.0), (rises + clock_length / 2, vdd)],
+                  data: [(0.0, old * vdd), (moved - data_length / 2, old * vdd), (moved + data_length / 2, new * vdd)]}
+        stop = max(rises + clock_length / 2, moved + data_length / 2) + QUIET
+        if search.kind == "setup":
+            return points, stop, (Expected(q, new, True, opened, stop, trigger, "rise"),)
+        return points, stop, (Expected(q, old, False, opened, stop),)
+
+    # pulse widths, D moving while CLK is high before a low pulse and while it is low before a high one
+    if search.kind not in ("high", "low"):
+        raise CharacteriseError(f"{cell.name}: no flip-flop search of kind {search.kind}")
+    moved = held if search.kind == "low" else held + store
+    opened = moved + data_length + PHASE + clock_length / 2
+    pulse = pulse_points(opened, clock_length, value, vdd)
+    start, stop = opened - clock_length / 2, opened + value + clock_length / 2 + QUIET
+    points = {data: [(0.0, old * vdd), (moved, old * vdd), (moved + data_length, new * vdd)]}
+    if search.kind == "low":
+        points[clock] = stored + [(time, vdd - volts) for time, volts in pulse]
+    else:
+        points[clock] = fallen + pulse
+    return points, stop, (Expected(q, new, True, start, stop, trigger, "rise"),)
+
+
+def flip_flop_searches(kind, slews):
+    """Setup and hold by D and CLK slew, pulse widths by CLK slew, each for both D edges."""
+    if kind in ("setup", "hold"):
+        return searches(kind, slews, slews)
+    return pulse_searches(kind, slews)
 
 
 # ------------------------------------------------------------------------------
@@ -250,3 +315,12 @@ def search(cell, corner, load, every, folder, stimulus=latch_stimulus):
         for (item, value), (passed, _, _) in zip(trials, results):
             bounds[item][1 if passed else 0] = value
     return {item: bounds[item][1] for item in every}
+
+
+def flip_flop_search(cell, corner, load, slews, folder):
+    """{search: least passing value} of every flip-flop kind and both D edges.
+
+    Every kind shares one ngspice process per bisection step, since each start costs the loading
+    of the kit's models."""
+    every = [item for kind in FLIP_FLOP_KINDS for item in flip_flop_searches(kind, slews)]
+    return search(cell, corner, load, every, folder, flip_flop_stimulus)

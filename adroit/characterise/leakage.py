@@ -1,12 +1,13 @@
 # ------------------------------------------------------------------------------
-# leakage.py    static power of latches in each stored state
+# leakage.py    static power of latches and flip-flops in each stored state
 # ------------------------------------------------------------------------------
 
 from pathlib import Path
 
 from adroit.characterise import logic, measure, spice
-from adroit.characterise.cell import node
+from adroit.characterise.cell import MASTER, node
 from adroit.characterise.constraints import CORRECT
+from adroit.liberty import STATE
 
 # ------------------------------------------------------------------------------
 # Leakage
@@ -31,6 +32,23 @@ def leakage_states(cell):
     return found
 
 
+def flip_flop_leakage_states(cell):
+    """The eight states of D, CLK and the stored value: (when, pin levels, {net or output: level held}).
+
+    The master holds D while CLK is low, and the stored value while CLK is high."""
+    clock, data, output = cell.flip_flop["clock"], cell.flip_flop["next_state"], cell.flip_flop["output"]
+    found = []
+    for data_level in (0, 1):
+        for clock_level in (0, 1):
+            for stored in (0, 1):
+                master = stored if clock_level else data_level
+                when = (f"{'' if data_level else '!'}{data}&{'' if clock_level else '!'}{clock}"
+                        f"&{'' if stored else '!'}{output}")
+                held = storage_levels(cell, {STATE: stored, MASTER: master}) | {output: stored}
+                found.append((when, {data: data_level, clock: clock_level}, held))
+    return found
+
+
 def held_node(cell, net, index):
     """The node of a held net in the leakage deck's copy index: an output at the top, an inner net inside."""
     return f"{node(net)}{index}" if net in cell.outputs else f"xdut{index}.{node(net)}"
@@ -51,13 +69,14 @@ def leakage_deck(cell, corner, states):
                 nodes.append(f"{node(port)}{index}")
         lines.append(f"xdut{index} {' '.join(nodes)} {cell.name}")
         lines.append(f"vvdd{index} vdd{index} 0 {corner.vdd:g}")
-        for pin, level in levels.items():
+        for pin, level in (levels | (cell.ties or {})).items():
             lines.append(f"v{node(pin)}{index} {node(pin)}{index} 0 {corner.vdd * level:g}")
         lines += [f".nodeset v({held_node(cell, net, index)})={corner.vdd * level:g}" for net, level in held.items()]
     lines += [".control", "op"]
     for index, (_, levels, held) in enumerate(states):
         terms = [f"{corner.vdd:g} * i(vvdd{index})"]
-        terms += [f"{corner.vdd * level:g} * i(v{node(pin)}{index})" for pin, level in levels.items()]
+        terms += [f"{corner.vdd * level:g} * i(v{node(pin)}{index})"
+                  for pin, level in (levels | (cell.ties or {})).items()]
         lines += [f"let power{index} = -({' + '.join(terms)})", f"print power{index}"]
         for number, net in enumerate(held):
             lines += [f"let held{index}_{number} = v({held_node(cell, net, index)})", f"print held{index}_{number}"]
@@ -67,7 +86,7 @@ def leakage_deck(cell, corner, states):
 
 def leakage(cell, corner, folder, states=None):
     """Static power in each state, {when: watts}; a state whose held nets do not keep their levels fails."""
-    every = states or leakage_states(cell)
+    every = states or (flip_flop_leakage_states(cell) if cell.flip_flop else leakage_states(cell))
     log = spice.run(leakage_deck(cell, corner, every), folder)
     names = [f"power{index}" for index in range(len(every))]
     names += [f"held{index}_{number}" for index, (_, _, held) in enumerate(every) for number in range(len(held))]

@@ -9,7 +9,8 @@ from adroit.characterise import CharacteriseError, measure, spice
 from adroit.characterise.cell import node
 from adroit.characterise.constraints import CORRECT
 from adroit.characterise.grid import LEAD, SETTLE, ramp
-from adroit.characterise.stimulus import PREPARE, STORE_SLEW, Wave, deck, saved, step_for, still, transient
+from adroit.characterise.stimulus import (PREPARE, STORE_SLEW, Wave, deck, saved, step_for, still, transient,
+                                          waveforms)
 
 # ------------------------------------------------------------------------------
 # Input pin energy with the output held
@@ -35,10 +36,30 @@ def held_states(cell, pin):
     raise CharacteriseError(f"{cell.name}: no held states for pin {pin}")
 
 
-def power_schedule(slew):
+def flip_flop_held_states(cell):
+    """{pin: {when: (set-up waves, stored level)}}: CLK moving with D held at each level, D with CLK low and high.
+
+    Each set-up starts with a CLK rise that stores D, since the operating point of the slave's
+    closed loop is arbitrary."""
+    clock, data, output = cell.flip_flop["clock"], cell.flip_flop["next_state"], cell.flip_flop["output"]
+    store = ramp(STORE_SLEW)
+    return {clock: {f"!{data}&!{output}": ({clock: Wave(0).to(LEAD, store, 1), data: Wave(0)}, 0),
+                    f"{data}&{output}": ({clock: Wave(0).to(LEAD, store, 1), data: Wave(1)}, 1)},
+            data: {f"!{clock}": ({clock: Wave(0).to(LEAD, store, 1).to(LEAD + store + PREPARE, store, 0),
+                                  data: Wave(0)}, 0),
+                   clock: ({clock: Wave(0).to(LEAD, store, 1), data: Wave(0)}, 0)}}
+
+
+def ready(setup):
+    """The end of the set-up waves' last edge, and never before a store edge from LEAD has ended."""
+    ends = [start + duration for wave in setup.values() for start, duration, _ in wave.edges]
+    return max([LEAD + ramp(STORE_SLEW)] + ends)
+
+
+def power_schedule(slew, setup):
     length = ramp(slew)
     span = 3 * length + SETTLE
-    first = LEAD + ramp(STORE_SLEW) + PREPARE
+    first = ready(setup) + PREPARE
     return first, first + span, first + 2 * span
 
 
@@ -46,7 +67,7 @@ def power_deck(cell, corner, grid, pin, setup):
     """The set-up waves bring the cell to a state, then pin moves away from its level and back at each slew."""
     runs = []
     for index, slew in enumerate(grid.slews):
-        first, second, stop = power_schedule(slew)
+        first, second, stop = power_schedule(slew, setup)
         level = setup[pin].last
         waves = {name: Wave(wave.level, list(wave.edges)) for name, wave in setup.items()}
         waves[pin].to(first, ramp(slew), 1 - level).to(second, ramp(slew), level)
@@ -64,8 +85,8 @@ def held_power(cell, corner, grid, pin, when, setup, held, folder):
     energies = {"rise": [], "fall": []}
     charges = {}
     for index, slew in enumerate(grid.slews):
-        first, second, stop = power_schedule(slew)
-        waves = spice.read_waveforms(folder / f"s{index}.txt")
+        first, second, stop = power_schedule(slew, setup)
+        waves = waveforms(cell, folder / f"s{index}.txt")
         time, supply, feed = waves["time"], waves["i(vvdd)"], waves[f"i(v{node(pin)})"]
         for (edge, start, end) in ((("rise", "fall")[level], first, second), (("fall", "rise")[level], second, stop)):
             where = f"{cell.name} {pin} {edge} with {when} at {corner.name}"
@@ -88,3 +109,9 @@ def pin_power(cell, corner, grid, pin, when, folder):
     enable, data = cell.latch["enable"], cell.latch["data_in"]
     setup = {enable: Wave(1).to(LEAD, ramp(STORE_SLEW), 0), data: Wave(stored)}
     return held_power(cell, corner, grid, pin, when, setup, {cell.latch["output"]: stored}, folder)
+
+
+def flip_flop_power(cell, corner, grid, pin, when, folder):
+    """A flip-flop's pin moving and returning at each slew while Q holds the stored level."""
+    setup, stored = flip_flop_held_states(cell)[pin][when]
+    return held_power(cell, corner, grid, pin, when, setup, {cell.flip_flop["output"]: stored}, folder)

@@ -19,6 +19,10 @@ QUIET        = 1.0e-9   # time after the last edge before an output is judged
 LONGEST_STEP = 10e-12   # ngspice's largest time step
 STILL        = 0.1e-6   # amperes from VDD beyond which a window's end is still switching
 
+# A flip-flop trial holds each phase for PHASE, about twice ad_dff_1's least CLK pulse at ss,
+# rather than PREPARE, which made its searches 16% longer.
+PHASE        = 0.5e-9   # least CLK phase or D level of a flip-flop trial before its next edge
+
 
 def still(waves, at, where):
     """Fails unless VDD carries no more than STILL at time at, so an energy window may start or end there."""
@@ -81,7 +85,23 @@ def deck(cell, corner, title, runs):
 
 def saved(cell):
     return ([f"v({node(pin)})" for pin in cell.inputs] + [f"v({node(pin)})" for pin in cell.outputs]
-            + ["i(vvdd)"] + [f"i(v{node(pin)})" for pin in cell.inputs])
+            + ["i(vvdd)"] + [f"i(v{node(pin)})" for pin in cell.inputs]
+            + [f"i(v{node(port)})" for port in (cell.ties or {})])
+
+
+def waveforms(cell, path):
+    """A run's waveforms, with the current of each port tied high counted in VDD's.
+
+    A port tied high is fed from VDD through a tie cell, so the charge that its inner nodes couple
+    into the tie is billed to the cell like the rest of its VDD charge."""
+    waves = spice.read_waveforms(path)
+    for port, level in (cell.ties or {}).items():
+        name = f"i(v{node(port)})"
+        if name not in waves:
+            raise measure.MeasureError(f"{path}: no waveform {name} of tied {port}")
+        if level:
+            waves["i(vvdd)"] = [supply + tied for supply, tied in zip(waves["i(vvdd)"], waves[name])]
+    return waves
 
 
 def step_for(*slews):

@@ -30,7 +30,7 @@ The machine needs the tools below on PATH, and PDK_ROOT naming the folder that h
 | ngspice 45                 | the characteriser and the tests, with the kit's OSDI models |
 | signoff                    | the project's sign-off and its extraction; it runs KLayout, Magic, Netgen and ngspice |
 | OpenROAD-flow-scripts      | the routed block, from FLOW_HOME, with openroad, yosys and klayout on PATH |
-| OpenSTA (sta)              | tests that the latch's and the clock gate's Liberty read without a warning |
+| OpenSTA (sta)              | tests that the latch's, the clock gate's and the flip-flop's Liberty read without a warning |
 | Icarus Verilog (iverilog)  | a test that the clock gate's Verilog model passes no glitch |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/adroit.toml` is signed off. While
@@ -71,7 +71,7 @@ as signoff loads them, so that signoff's arcs check simulates the very circuit t
 describe. One ngspice process runs each cell, corner and arc, and a pool of one worker per core
 runs them in folders under build/characterise. `make lib` prints the ngspice processor time of
 each cell. doc/characterisation.rst gives the method, with the setup, hold and pulse width
-searches of the latch and the clock gate.
+searches of the latch, the clock gate and the flip-flop.
 
 signoff runs each bench of benches/ at every corner on the extracted netlists. The icg_glitch
 bench toggles GATE of ad_icg_1 and of the kit's sg13g2_lgcp_1 while CLK is high, and adroit/glitch.py
