@@ -6,8 +6,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from adroit.characterise import CharacteriseError
-from adroit.characterise.measure import DELAY, SLEW_HIGH, SLEW_LOW
+from adroit.thresholds import DELAY, SLEW_HIGH, SLEW_LOW
 
 TIME        = 1e-9         # time_unit 1ns
 CAPACITANCE = 1e-12        # capacitive_load_unit 1pf
@@ -18,10 +17,10 @@ ENERGY_TEMPLATE     = "energy_template_5x5"
 CONSTRAINT_TEMPLATE = "constraint_template_2x2"
 PULSE_TEMPLATE      = "pulse_template_2"
 PASSIVE_TEMPLATE    = "passive_energy_template_5"
-STATE               = "IQ"         # internal node of a latch or a clock gate
+STATE               = "IQ"         # internal node of a latch, a clock gate or a flip-flop
 
 
-class LibertyError(CharacteriseError):
+class LibertyError(Exception):
     """A Liberty file that can't be read, or a model that can't be written."""
 
 
@@ -63,7 +62,7 @@ class InputPin:
     clock:            bool = False
     constraints:      list = field(default_factory=list)     # Constraint
     pulse:            Pulse = None
-    powers:           list = field(default_factory=list)     # characterise.sequential.PinPower
+    powers:           list = field(default_factory=list)     # characterise.power.PinPower
 
 
 @dataclass
@@ -76,6 +75,7 @@ class Cell:
     physical:   str = ""                                     # filler or tap for cells with no logic
     latch:      dict = None                                  # enable and data_in of a latch
     clock_gate: dict = None                                  # enable, clock and output of a clock gate
+    flip_flop:  dict = None                                  # clocked_on and next_state of a flip-flop
 
 
 def _numbers(values, scale):
@@ -236,6 +236,9 @@ def _cell(cell, slews, loads):
     if cell.latch:
         lines += [f"    latch ({STATE}, {STATE}N) {{", f'      enable : "{cell.latch["enable"]}";',
                   f'      data_in : "{cell.latch["data_in"]}";', "    }"]
+    if cell.flip_flop:
+        lines += [f"    ff ({STATE}, {STATE}N) {{", f'      clocked_on : "{cell.flip_flop["clocked_on"]}";',
+                  f'      next_state : "{cell.flip_flop["next_state"]}";', "    }"]
     lines.append("  }")
     return lines
 

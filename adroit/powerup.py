@@ -11,7 +11,7 @@ from pathlib import Path
 from adroit.characterise import CharacteriseError, measure, spice
 from adroit.characterise.cell import node, subckt_ports
 from adroit.characterise.grid import LOADS, SLEWS, STATED_LOAD, STATED_SLEW, ramp, window
-from adroit.characterise.sequential import present
+from adroit.characterise.constraints import present
 from adroit.glitch import check_ports, environment, instance, level
 
 GENERATOR = "python3 -m adroit.powerup --deck"
