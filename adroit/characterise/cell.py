@@ -112,6 +112,11 @@ def stored_pins(name, kind, pins, driven, inputs, outputs, storage, states):
     return dict(pins)
 
 
+def storage_levels(cell, known):
+    """Levels of the storage nets, from the levels that their functions name."""
+    return {net: logic.evaluate(logic.parse(function), known) for net, function in cell.storage.items()}
+
+
 def node(port):
     """The deck's node name for a port; ngspice folds case."""
     if not re.fullmatch(r"[A-Za-z_][A-Za-z_0-9]*", port):

@@ -6,11 +6,11 @@ from dataclasses import replace
 from pathlib import Path
 
 from adroit.characterise import CharacteriseError, constraints, logic, measure, power, spice
-from adroit.characterise.cell import node
+from adroit.characterise.cell import node, storage_levels
 from adroit.characterise.combinational import TABLES, ArcResult, measure_edge
 from adroit.characterise.constraints import ConstraintError, Expected, present, pulse_points
 from adroit.characterise.grid import LEAD, ramp, window
-from adroit.characterise.leakage import leakage as leakage_of_states, storage_levels
+from adroit.characterise.leakage import leakage as leakage_of_states
 from adroit.characterise.stimulus import (PREPARE, QUIET, STORE_SLEW, Wave, deck, saved, step_for, still, transient,
                                           waveforms)
 from adroit.liberty import STATE

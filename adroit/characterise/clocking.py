@@ -8,8 +8,8 @@ from adroit.characterise import logic, measure, spice
 from adroit.characterise.cell import node
 from adroit.characterise.combinational import ArcResult, measure_edge
 from adroit.characterise.grid import LEAD, ramp, window
-from adroit.characterise.stimulus import (PREPARE, STORE_SLEW, Wave, deck, saved, step_for, still, transient,
-                                          waveforms)
+from adroit.characterise.stimulus import (PREPARE, STORE_SLEW, Wave, deck, saved, step_for, still, stored_state,
+                                          transient, waveforms)
 
 # ------------------------------------------------------------------------------
 # Schedules
@@ -37,22 +37,16 @@ def clock_schedule(slew, load, drive):
 
 
 def flip_flop_schedule(slew, load, drive):
-    """Edge starts of a run in which CLK first stores D at 0, then rises on a new D twice, for Q rising then falling.
-
-    The operating point of the slave's closed loop is arbitrary, so the first rise sets Q up. CLK
-    falls and D rises while Q may still be settling into the load, and the first measured rise
-    waits for the whole window of that store edge."""
+    """Edge starts of a run from Q stored at 0, in which CLK rises on a new D twice, for Q rising then falling."""
     length, store = ramp(slew), ramp(STORE_SLEW)
     span = window(slew, load, drive)
-    stored = LEAD
-    fall = stored + store + PREPARE
-    data_rise = fall + length + PREPARE
-    rise = max(data_rise + store + PREPARE, stored + window(STORE_SLEW, load, drive))
-    fall_again = rise + span
-    data_fall = fall_again + length + PREPARE
+    data_rise = LEAD
+    rise = data_rise + store + PREPARE
+    fall = rise + span
+    data_fall = fall + length + PREPARE
     rise_again = data_fall + store + PREPARE
-    return {"stored": stored, "fall": fall, "data_rise": data_rise, "rise": rise, "fall_again": fall_again,
-            "data_fall": data_fall, "rise_again": rise_again, "stop": rise_again + span}
+    return {"data_rise": data_rise, "rise": rise, "fall": fall, "data_fall": data_fall, "rise_again": rise_again,
+            "stop": rise_again + span}
 
 
 def clock_edges(cell, slew, load):
@@ -61,10 +55,9 @@ def clock_edges(cell, slew, load):
     length, store = ramp(slew), ramp(STORE_SLEW)
     if cell.flip_flop:
         at = flip_flop_schedule(slew, load, cell.drive)
-        waves = {clock: Wave(0).to(at["stored"], store, 1).to(at["fall"], length, 0).to(at["rise"], length, 1)
-                 .to(at["fall_again"], length, 0).to(at["rise_again"], length, 1),
+        waves = {clock: Wave(0).to(at["rise"], length, 1).to(at["fall"], length, 0).to(at["rise_again"], length, 1),
                  data: Wave(0).to(at["data_rise"], store, 1).to(at["data_fall"], store, 0)}
-        return waves, at["stop"], {"rise": (at["rise"], at["fall_again"]), "fall": (at["rise_again"], at["stop"])}
+        return waves, at["stop"], {"rise": (at["rise"], at["fall"]), "fall": (at["rise_again"], at["stop"])}
     at = clock_schedule(slew, load, cell.drive)
     waves = {clock: Wave(1).to(at["close"], length, 0).to(at["open_rise"], length, 1)
              .to(at["close_again"], length, 0).to(at["open_fall"], length, 1),
@@ -89,7 +82,8 @@ def clock_deck(cell, corner, grid):
         points = {pin: wave.points(corner.vdd) for pin, wave in waves.items()}
         runs.append(transient(points, {output: load}, stop, step_for(slew, STORE_SLEW),
                               clock_run_name(slew_index, load_index), saved(cell)))
-    return deck(cell, corner, f"{clock} to {output}", runs)
+    initial = stored_state(cell, 0, corner.vdd) if cell.flip_flop else ()
+    return deck(cell, corner, f"{clock} to {output}", runs, initial)
 
 
 def clock_arc(cell, corner, grid, folder):

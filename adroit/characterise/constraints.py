@@ -8,7 +8,8 @@ from pathlib import Path
 from adroit.characterise import CharacteriseError, measure, spice
 from adroit.characterise.cell import node
 from adroit.characterise.grid import LEAD, ramp
-from adroit.characterise.stimulus import PHASE, PREPARE, QUIET, STORE_SLEW, deck, saved, step_for, transient
+from adroit.characterise.stimulus import (PHASE, PREPARE, QUIET, STORE_SLEW, deck, saved, step_for, stored_state,
+                                          transient)
 
 # ------------------------------------------------------------------------------
 # Constants
@@ -198,47 +199,40 @@ def latch_stimulus(cell, search, value, vdd):
 def flip_flop_stimulus(cell, search, value, vdd):
     """Source points, the run's end and Q's expectation for one value of a flip-flop search.
 
-    Every trial starts with a CLK rise that stores the old D, since the operating point of the
-    slave's closed loop is arbitrary, and Q is judged only after that edge has settled. Setup and
-    hold move D before or after the next rise, which must pass the new D in setup and the old one
-    in hold. A low pulse follows a D change while CLK is high, and the rise that ends it must pass
-    the new D. A high pulse follows a D change while CLK is low, and Q must take the new D and keep
-    it after CLK falls."""
+    Every trial starts from the old D stored in master and slave, which the deck's .ic sets. Setup
+    and hold move D before or after the first rise, which must pass the new D in setup and the old
+    one in hold. A low pulse follows a D change while CLK is high, and the rise that ends it must
+    pass the new D. A high pulse follows a D change while CLK is low, and Q must take the new D and
+    keep it after CLK falls."""
     clock, data, output = cell.flip_flop["clock"], cell.flip_flop["next_state"], cell.flip_flop["output"]
     clock_length, data_length = ramp(search.clock_slew), ramp(search.data_slew)
-    store = ramp(STORE_SLEW)
     old = 0 if search.edge == "rise" else 1
     new = 1 - old
     q, trigger = f"v({node(output)})", f"v({node(clock)})"
-    stored = [(0.0, 0.0), (LEAD, 0.0), (LEAD + store, vdd)]
-    held = LEAD + store + PHASE
-    fallen = stored + [(held, vdd), (held + store, 0.0)]
 
-    # setup and hold, on the rise after a low phase
+    # setup and hold, on the first rise
     if search.kind in ("setup", "hold"):
-        opened = held + store + PHASE
         ahead = value if search.kind == "setup" else -value
-        rises = opened + max(clock_length / 2, ahead + data_length / 2)
+        rises = LEAD + max(clock_length / 2, ahead + data_length / 2)
         moved = rises - ahead
-        points = {clock: fallen + [(rises - clock_length / 2, 0.0), (rises + clock_length / 2, vdd)],
+        points = {clock: [(0.0, 0.0), (rises - clock_length / 2, 0.0), (rises + clock_length / 2, vdd)],
                   data: [(0.0, old * vdd), (moved - data_length / 2, old * vdd), (moved + data_length / 2, new * vdd)]}
         stop = max(rises + clock_length / 2, moved + data_length / 2) + QUIET
         if search.kind == "setup":
-            return points, stop, (Expected(q, new, True, opened, stop, trigger, "rise"),)
-        return points, stop, (Expected(q, old, False, opened, stop),)
+            return points, stop, (Expected(q, new, True, 0.0, stop, trigger, "rise"),)
+        return points, stop, (Expected(q, old, False, 0.0, stop),)
 
     # pulse widths, D moving while CLK is high before a low pulse and while it is low before a high one
     if search.kind not in ("high", "low"):
         raise CharacteriseError(f"{cell.name}: no flip-flop search of kind {search.kind}")
-    moved = held if search.kind == "low" else held + store
-    opened = moved + data_length + PHASE + clock_length / 2
+    opened = LEAD + data_length + PHASE + clock_length / 2
     pulse = pulse_points(opened, clock_length, value, vdd)
     start, stop = opened - clock_length / 2, opened + value + clock_length / 2 + QUIET
-    points = {data: [(0.0, old * vdd), (moved, old * vdd), (moved + data_length, new * vdd)]}
+    points = {data: [(0.0, old * vdd), (LEAD, old * vdd), (LEAD + data_length, new * vdd)]}
     if search.kind == "low":
-        points[clock] = stored + [(time, vdd - volts) for time, volts in pulse]
+        points[clock] = [(0.0, vdd)] + [(time, vdd - volts) for time, volts in pulse]
     else:
-        points[clock] = fallen + pulse
+        points[clock] = [(0.0, 0.0)] + pulse
     return points, stop, (Expected(q, new, True, start, stop, trigger, "rise"),)
 
 
@@ -253,22 +247,22 @@ def flip_flop_searches(kind, slews):
 # Trials and bisection
 # ------------------------------------------------------------------------------
 
-def search_deck(cell, corner, load, trials, stimulus=latch_stimulus):
+def search_deck(cell, corner, load, trials, stimulus=latch_stimulus, initial=()):
     """One transient for each (search, value) pair."""
     runs = []
     for index, (search, value) in enumerate(trials):
         points, stop, _ = stimulus(cell, search, value, corner.vdd)
         runs.append(transient(points, {pin: load for pin in cell.outputs}, stop,
                               step_for(search.clock_slew, search.data_slew, STORE_SLEW), f"t{index}", saved(cell)))
-    return deck(cell, corner, "constraint search", runs)
+    return deck(cell, corner, "constraint search", runs, initial)
 
 
-def judge_trials(cell, corner, load, trials, settled, folder, stimulus=latch_stimulus):
+def judge_trials(cell, corner, load, trials, settled, folder, stimulus=latch_stimulus, initial=()):
     """Runs the trials in one ngspice process: [(passed, reason, delays)], a delay or None for each expectation.
 
     An expectation that hangs on the run, such as one judged at a pulse's peak, is a function of the waveforms."""
     folder = Path(folder)
-    spice.run(search_deck(cell, corner, load, trials, stimulus), folder)
+    spice.run(search_deck(cell, corner, load, trials, stimulus, initial), folder)
     found = []
     for index, (search, value) in enumerate(trials):
         waves = spice.read_waveforms(folder / f"t{index}.txt")
@@ -293,11 +287,11 @@ def judge_trials(cell, corner, load, trials, settled, folder, stimulus=latch_sti
     return found
 
 
-def search(cell, corner, load, every, folder, stimulus=latch_stimulus):
+def search(cell, corner, load, every, folder, stimulus=latch_stimulus, initial=()):
     """Bisects every search to STEPS steps; {search: least passing value}."""
     folder = Path(folder)
     trials = [(item, item.high) for item in every] + [(item, item.low) for item in every]
-    results = judge_trials(cell, corner, load, trials, {}, folder / "bounds", stimulus)
+    results = judge_trials(cell, corner, load, trials, {}, folder / "bounds", stimulus, initial)
     settled = {}
     for (item, value), (passed, reason, delays) in zip(trials, results):
         if value == item.high:
@@ -311,7 +305,7 @@ def search(cell, corner, load, every, folder, stimulus=latch_stimulus):
     bounds = {item: [item.low, item.high] for item in every}
     for step in range(STEPS):
         trials = [(item, sum(bounds[item]) / 2) for item in every]
-        results = judge_trials(cell, corner, load, trials, settled, folder / f"step{step:02d}", stimulus)
+        results = judge_trials(cell, corner, load, trials, settled, folder / f"step{step:02d}", stimulus, initial)
         for (item, value), (passed, _, _) in zip(trials, results):
             bounds[item][1 if passed else 0] = value
     return {item: bounds[item][1] for item in every}
@@ -320,7 +314,11 @@ def search(cell, corner, load, every, folder, stimulus=latch_stimulus):
 def flip_flop_search(cell, corner, load, slews, folder):
     """{search: least passing value} of every flip-flop kind and both D edges.
 
-    Every kind shares one ngspice process per bisection step, since each start costs the loading
-    of the kit's models."""
-    every = [item for kind in FLIP_FLOP_KINDS for item in flip_flop_searches(kind, slews)]
-    return search(cell, corner, load, every, folder, flip_flop_stimulus)
+    The searches of one D edge start from one stored state, so they share one ngspice process per
+    bisection step, since each start costs the loading of the kit's models."""
+    found = {}
+    for edge, old in (("rise", 0), ("fall", 1)):
+        every = [item for kind in FLIP_FLOP_KINDS for item in flip_flop_searches(kind, slews) if item.edge == edge]
+        found |= search(cell, corner, load, every, Path(folder) / edge, flip_flop_stimulus,
+                        stored_state(cell, old, corner.vdd))
+    return found

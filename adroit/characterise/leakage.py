@@ -4,19 +4,14 @@
 
 from pathlib import Path
 
-from adroit.characterise import logic, measure, spice
-from adroit.characterise.cell import MASTER, node
+from adroit.characterise import measure, spice
+from adroit.characterise.cell import MASTER, node, storage_levels
 from adroit.characterise.constraints import CORRECT
 from adroit.liberty import STATE
 
 # ------------------------------------------------------------------------------
 # Leakage
 # ------------------------------------------------------------------------------
-
-def storage_levels(cell, known):
-    """Levels of the storage nets, from the levels that their functions name."""
-    return {net: logic.evaluate(logic.parse(function), known) for net, function in cell.storage.items()}
-
 
 def leakage_states(cell):
     """Every state of a latch's pins and stored level: (when, pin levels, {net or output: level held})."""

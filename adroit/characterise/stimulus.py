@@ -5,9 +5,10 @@
 from dataclasses import dataclass, field
 
 from adroit.characterise import CharacteriseError, measure, spice
-from adroit.characterise.cell import node
+from adroit.characterise.cell import MASTER, node, storage_levels
 from adroit.characterise.combinational import circuit, pwl
 from adroit.characterise.grid import SLEWS, STATED_SLEW, ramp
+from adroit.liberty import STATE
 
 # ------------------------------------------------------------------------------
 # Constants
@@ -73,14 +74,25 @@ def transient(points, loads, stop, step, name, saved):
     return lines
 
 
-def deck(cell, corner, title, runs):
+def deck(cell, corner, title, runs, initial=()):
+    """A deck of transients; initial holds lines, such as .ic, that every run's operating point obeys."""
     lines = [f"* {cell.name} {title} at {corner.name}", spice.header(corner).rstrip()]
-    lines += circuit(cell, corner)
+    lines += circuit(cell, corner) + list(initial)
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     for run in runs:
         lines += run
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def stored_state(cell, level, vdd):
+    """.ic lines that start every run of a flip-flop deck with level stored in master and slave.
+
+    The operating point of a closed loop is arbitrary, so each run would otherwise need a CLK rise
+    to store a known Q. The transients run without uic, so the operating point holds each storage
+    net at its level and then frees it."""
+    levels = storage_levels(cell, {STATE: level, MASTER: level})
+    return [".ic " + " ".join(f"v(xdut.{node(net)})={held * vdd:g}" for net, held in levels.items())]
 
 
 def saved(cell):
