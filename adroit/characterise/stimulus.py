@@ -17,8 +17,11 @@ from adroit.liberty import STATE
 PREPARE      = 1.0e-9   # time an input edge is given before the next one starts
 STORE_SLEW   = SLEWS[STATED_SLEW]   # slew of the edges that only set a state up
 QUIET        = 1.0e-9   # time after the last edge before an output is judged
-LONGEST_STEP = 10e-12   # ngspice's largest time step
+LONGEST_STEP = 20e-12   # ngspice's largest time step
 STILL        = 0.1e-6   # amperes from VDD beyond which a window's end is still switching
+
+# The largest step sets the cost of the long settling windows at heavy loads. At 20 ps rather than
+# 10 ps, ad_dff_1's CLK to Q run took 27% less processor time and its tables moved by under 0.4%.
 
 # A flip-flop trial holds each phase for PHASE, about twice ad_dff_1's least CLK pulse at ss,
 # rather than PREPARE, which made its searches 16% longer.
