@@ -39,15 +39,15 @@ The kit cell sg13g2_dlhq_1 was characterised by the same code on its own extract
 | slew, D to Q falling | ps | 83.87 | 134.9 | 46.97 | 1.79 |
 | delay, GATE to Q rising | ps | 258.6 | 415.7 | 211.1 | 1.23 |
 | delay, GATE to Q falling | ps | 250.1 | 389.8 | 220 | 1.14 |
-| slew, GATE to Q rising | ps | 78.24 | 125.2 | 58.81 | 1.33 |
-| slew, GATE to Q falling | ps | 83.63 | 134.6 | 47.06 | 1.78 |
+| slew, GATE to Q rising | ps | 78.23 | 125.2 | 58.8 | 1.33 |
+| slew, GATE to Q falling | ps | 83.64 | 134.6 | 47.06 | 1.78 |
 | internal energy, D to Q rise plus fall | fJ | 18.1 | 14.52 | 37.87 | 0.48 |
-| internal energy, GATE to Q rise plus fall | fJ | 24.4 | 19.77 | 44.66 | 0.55 |
-| setup, D before GATE falling | ps | 121.4 | 194.4 | 105.2 | 1.15 |
+| internal energy, GATE to Q rise plus fall | fJ | 24.39 | 19.76 | 44.66 | 0.55 |
+| setup, D before GATE falling | ps | 121.4 | 195.4 | 105.2 | 1.15 |
 | hold, D after GATE falling | ps | -19.38 | -38.64 | -30.53 | 0.63 |
 | minimum GATE high pulse | ps | 147.7 | 236 | 102.8 | 1.44 |
-| energy per GATE cycle, D held at 0 | fJ | 10.4 | 8.414 | 23.13 | 0.45 |
-| energy per GATE cycle, D held at 1 | fJ | 10.42 | 8.423 | 22.95 | 0.45 |
+| energy per GATE cycle, D held at 0 | fJ | 10.4 | 8.412 | 23.13 | 0.45 |
+| energy per GATE cycle, D held at 1 | fJ | 10.42 | 8.421 | 22.95 | 0.45 |
 | leakage, mean of input states | pW | 148.5 | 750.2 | 334.2 | 0.44 |
 
 ## 4. Aims

@@ -35,17 +35,17 @@ The kit cell sg13g2_lgcp_1 was characterised by the same code on its own extract
 | area | um2 | 24.19 | 24.19 | 27.22 | 0.89 |
 | GATE capacitance | fF | 1.318 | 1.276 | 3.026 | 0.44 |
 | CLK capacitance | fF | 2.268 | 2.184 | 5.222 | 0.43 |
-| delay, CLK to GCLK rising | ps | 139 | 216.9 | 113.5 | 1.22 |
+| delay, CLK to GCLK rising | ps | 139 | 216.9 | 113.6 | 1.22 |
 | delay, CLK to GCLK falling | ps | 133.4 | 200.6 | 99.48 | 1.34 |
-| slew, CLK to GCLK rising | ps | 65.05 | 102.2 | 59.71 | 1.09 |
-| slew, CLK to GCLK falling | ps | 53.92 | 88.03 | 45.91 | 1.17 |
-| internal energy, CLK to GCLK rise plus fall | fJ | 18.89 | 15.32 | 29.93 | 0.63 |
+| slew, CLK to GCLK rising | ps | 65.06 | 102.2 | 59.84 | 1.09 |
+| slew, CLK to GCLK falling | ps | 53.89 | 88.05 | 45.89 | 1.17 |
+| internal energy, CLK to GCLK rise plus fall | fJ | 18.89 | 15.31 | 29.92 | 0.63 |
 | setup, GATE before CLK rising | ps | 152.9 | 255.2 | 97.13 | 1.57 |
 | hold, GATE after CLK rising | ps | -61.94 | -102.5 | -26.48 | 2.34 |
 | minimum CLK high pulse | ps | 109.4 | 161.5 | 84.38 | 1.30 |
 | minimum CLK low pulse | ps | 210.9 | 346.7 | 137.1 | 1.54 |
-| energy per CLK cycle, gated off | fJ | 12.04 | 9.696 | 25 | 0.48 |
-| energy per CLK cycle, gated on | fJ | 22.18 | 17.88 | 37.48 | 0.59 |
+| energy per CLK cycle, gated off | fJ | 12.04 | 9.694 | 25 | 0.48 |
+| energy per CLK cycle, gated on | fJ | 22.17 | 17.87 | 37.48 | 0.59 |
 | leakage, mean of input states | pW | 164.4 | 811 | 362.2 | 0.45 |
 
 ## 4. Aims
