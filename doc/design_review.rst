@@ -10,7 +10,8 @@ This is the project's own table of the faults found in the plan before design wo
 those that the project's tests found in its own code since. It follows findings R1 to R9 of Design
 review of the adroit-clock architecture, the three cases S1 to S3 of a second review of the plan,
 the cases C1 to C4 of the characteriser, the cases B1 and B2 of the first routed block, the
-cases L1 to L4 of the latch and the cases K1 to K4 of the clock gate. Each row gives the failing
+cases L1 to L4 of the latch, the cases K1 to K4 of the clock gate and the cases D1 to D3 of the
+ungated flip-flop. Each row gives the failing
 case, its severity, the fix, and the test or run that covers it, with whether that test or run
 exists now.
 
@@ -92,8 +93,8 @@ The table below gives one row per finding of the design review. Severity is the 
      - Two idle cycles come before the energy window, and a power-up bench starts each flip-flop
        from every pair of master and slave states.
      - the power-up bench on ad_dff_1, ad_dfflb_1 and ad_dffag_1, with tests/test_power_up.py
-     - exists for ad_dff_1, whose schematic passes at tt and ss until its layout is drawn. The
-       idle cycles of the energy bench, ad_dfflb_1 and ad_dffag_1 are not built yet
+     - exists for ad_dff_1, whose extracted layout passes at tt and ss. The idle cycles of the
+       energy bench, ad_dfflb_1 and ad_dffag_1 are not built yet
    * - R8
      - A data-driven gate built from muxes, LECTOR ANDs and inverters is far larger than the
        self-gated flop's XOR, which tilts the crossover towards the self-gated flop.
@@ -362,7 +363,58 @@ section 1.
        switched capacitance; row library:aim:ad_icg_1:gated_off_energy
      - open
 
-7. Status words
+7. Findings while building the ungated flip-flop
+===============================================
+
+The flip-flop's characterisation budget, its kit neighbour and its datasheet's aims found the
+cases below. D2 and D3 were fixed in the same issue, and D1 stays open. The table gives them in
+the form of section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - The delay from CLK to Q of ad_dff_1 at 60 ps and 12 fF is 1.74 times sg13g2_dfrbpq_1's
+       rising and 1.41 times falling at tt, against an aim of at most 1.25. In a scratch run of the
+       extracted netlist with every wiring capacitor removed, the same devices gave 200 ps rising
+       and 187 ps falling, which meets the aim. Removing only the wiring of CLKN and CLKP gave
+       226 ps both ways, and removing only that of S gave 277 ps and 208 ps.
+     - low, as the cell works at both corners and the aim bounds only speed
+     - None yet. The clocks cross the whole latch pair in Metal1, and S is ad_dlhq_1's latch node
+       with its split gates. Wider slave devices would cut the delay but cost clock energy, and the
+       shared sizes keep the energy comparison with ad_dfflb_1 fair.
+     - the aims table of doc/datasheet/ad_dff_1.md; row library:aim:ad_dff_1:clk_to_q_delay
+     - open
+   * - D2
+     - The first characterisation of ad_dff_1 took 680 s to 713 s of ngspice processor time at tt
+       and ss together, against a budget of 480 s. Every search trial and CLK to Q run began with a
+       CLK rise that stored the old D, and the runs at heavy loads spent most of their time in
+       settling windows at a largest step of 10 ps.
+     - medium, as CI on two cores would lose its margin as the flip-flops join
+     - The trials and the CLK to Q runs start from the stored state that a ``.ic`` line sets on the
+       storage nets, and the sequential runs take a largest step of 20 ps, which moved the Liberty
+       of the latch and the clock gate by under 2%. In a run of every cell with six workers,
+       ad_dff_1 took 405 s.
+     - the processor time that ``make lib`` prints for each cell, and tests/test_flip_flop.py for
+       the stored state
+     - exists
+   * - D3
+     - sg13g2_dfrbpq_1 has a fourth pin, RESET_B, which the characteriser could not drive, so the
+       datasheet had no kit flip-flop to set beside ad_dff_1.
+     - low, as only the comparison was missing
+     - A cell module names the kit cell's tied pins in PEER_TIES. Each is held by a DC source in
+       every deck and billed in the leakage power, and it is no pin of the characterised view.
+     - tests/test_flip_flop.py
+     - exists
+
+8. Status words
 ===============
 
 The Status columns use the words below.

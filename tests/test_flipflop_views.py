@@ -179,7 +179,7 @@ def test_verilog_model_captures_at_the_rising_edge_only(root, tmp_path):
         "falling_clock", "no_next_state"])
 def test_verilog_model_of_a_broken_flip_flop_fails(root, tmp_path, change, message):
     path, library = broken(tmp_path, change)
-    with pytest.raises(CharacteriseError, match=message):
+    with pytest.raises((CharacteriseError, liberty.LibertyError), match=message):
         verilog.model("ad_dff_1", library, str(path))
 
 
@@ -259,5 +259,5 @@ def test_aim_on_a_bound_at_its_limit(value, met):
         "energy_state_renamed", "no_stored_output", "falling_clock", "two_ff_groups"])
 def test_datasheet_of_a_broken_flip_flop_fails(tmp_path, change, message):
     _, library = broken(tmp_path, change)
-    with pytest.raises(CharacteriseError, match=message):
+    with pytest.raises((CharacteriseError, liberty.LibertyError), match=message):
         datasheet.figures(library, "ad_dff_1")

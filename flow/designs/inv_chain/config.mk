@@ -20,8 +20,9 @@ export SDC_FILE            = $(ADROIT_HOME)/flow/designs/inv_chain/inv_chain.sdc
 export DIE_AREA  = 0 0 60.48 60.48
 export CORE_AREA = 4.8 6.72 55.68 53.76
 
-# The cells fill 66% of the core. The gaps of ad_fill_1 between them are where
+# The cells fill 68% of the core. The gaps of ad_fill_1 between them are where
 # the router runs Metal1 on tracks 1 and 7. With the latch and the clock gate as
-# now drawn, trial runs from 0.60 to 0.80 never used both tracks; 0.76 puts two
-# wires on track 1, and signoff/pending lists track 7.
+# now drawn, trial runs from 0.60 to 0.80 never used both tracks, and with the
+# flip-flop added, runs at 0.70, 0.76 and 0.80 put a wire on track 1 only at
+# 0.76. signoff/pending lists track 7.
 export PLACE_DENSITY = 0.76
