@@ -73,7 +73,7 @@ The design is three chains of 100 ad_inv_1, each ending in an ad_dlhq_1, written
 adroit/flow.py to flow/designs/inv_chain/inv_chain.v and given to the flow as its synthesised
 netlist. Chain n runs from input an through its latch to output yn, and the input gate drives the
 GATE of all three latches. One ad_icg_1 takes y0 on its GATE and gate on its CLK, and drives the
-output gclk. signoff's routed check needs every row cell placed in the block, so each new cell
+output gclk. One ad_dff_1 on gclk takes y2 and drives the output q0. signoff's routed check needs every row cell placed in the block, so each new cell
 joins it. A virtual clock of 10 ns and a path delay of 10 ns from each input to
 its latch's D time the chains at tt.
 

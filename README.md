@@ -32,7 +32,7 @@ The machine needs the tools below on PATH, and PDK_ROOT naming the folder that h
 | signoff                    | the project's sign-off and its extraction; it runs KLayout, Magic, Netgen and ngspice |
 | OpenROAD-flow-scripts      | the routed block, from FLOW_HOME, with openroad, yosys and klayout on PATH |
 | OpenSTA (sta)              | tests that the latch's, the clock gate's and the flip-flop's Liberty read without a warning |
-| Icarus Verilog (iverilog)  | a test that the clock gate's Verilog model passes no glitch |
+| Icarus Verilog (iverilog)  | tests that the clock gate's Verilog model passes no glitch and that the flip-flop's captures only as CLK rises |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/adroit.toml` is signed off. While
 signoff/pending holds a row, the run ends in `SIGNOFF OPEN` and the library is not released.
@@ -56,7 +56,7 @@ The two commands below set up the package and run the main job, then the tests w
 | `make verilog`  | build/verilog/CELL.v, with delays from the committed tt Liberty           |
 | `make datasheet`| build/doc/datasheet/CELL.md from the committed Liberty                    |
 | `make platform` | build/flow, the flow's track, power grid and tap files and the block's netlist, as adroit/flow.py writes them |
-| `make block`    | build/block, the inverter chains, latches and clock gate placed and routed by OpenROAD-flow-scripts on the platform in flow/platform, and its summary |
+| `make block`    | build/block, the inverter chains, latches, clock gate and flip-flop placed and routed by OpenROAD-flow-scripts on the platform in flow/platform, and its summary |
 
 `make update` copies the built LEF and Liberty over the committed files and writes the Verilog
 models, the datasheets, doc/template.rst, the generated files of flow/ and the icg_glitch and power_up decks again. signoff's
