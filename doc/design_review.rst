@@ -153,7 +153,8 @@ the cases in the form of section 1, with the pending row under Status.
        ad_icg_1, whose CLK low width it judges at tt and ss. signoff does not simulate the CLK high
        width of ad_icg_1, which by the cell's function stores nothing, so
        tests/test_clock_gate_pulse_sweep.py compares it at tt with a 5 ps sweep in a deck of its
-       own. The flip-flops not built yet, row library:characterise:min_pulse_width
+       own. Exists for ad_dff_1, whose CLK high and low widths signoff arcs judges at tt and ss.
+       ad_dfflb_1 and ad_dffag_1 not built yet, row library:characterise:min_pulse_width
    * - S3
      - Liberty gives ad_dfflb_1 one CLK power from a single side state, although an edge with D
        unlike Q also switches the internal clock and the master, so a power tool bills idle and
