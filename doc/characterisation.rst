@@ -197,11 +197,14 @@ A flip-flop is described by its clock, data and output pins and by its storage n
 are functions of the stored value ``IQ`` and of the master's level ``IQM``. The master holds D
 while the clock is low and ``IQ`` while it is high. Liberty gives the cell an ``ff (IQ, IQN)``
 group with ``clocked_on`` and ``next_state`` at the end of the cell, and the output the function
-``IQ``. The slave's closed loop has no defined DC operating point, so every run starts with a
-clock rise that stores a known D, and the output is judged only after that edge has settled.
-Each later phase of a constraint run is held at least 0.5 ns, about twice the least clock pulse
-found at ss. The modules named in section 4 measure the figures in the table below with its pass
-rule.
+``IQ``. The slave's closed loop has no defined DC operating point, so each deck of the clock to
+output arc and of the searches holds an ``.ic`` line that sets every storage net to its level
+with the old D in both master and slave. The transients run without ``uic``, so the operating
+point holds those nets at their levels and frees them when the run starts, and the first clock
+edge of a run is the one measured or constrained. The searches of each D edge have their own
+deck, since the line applies to every run of a deck. A pulse width run gives D's change at least
+0.5 ns, about twice the least clock pulse found at ss, before the pulse starts. The modules named
+in section 4 measure the figures in the table below with its pass rule.
 
 .. list-table::
    :header-rows: 1
@@ -210,29 +213,32 @@ rule.
    * - Figure
      - Run
    * - clock to output
-     - The clock rises to store D at 0, falls, D rises, and the clock rises at the table's slew.
+     - From 0 stored with the clock low, D rises and then the clock rises at the table's slew.
        The clock then falls, D falls and the clock rises again. The output's delay, slew and
        energy are measured from those two rises on the grid of section 2. The arc is
        ``rising_edge`` and ``non_unate``.
    * - setup and hold
-     - After the storing rise the clock falls, and D moves before (``setup_rising``) or after
-       (``hold_rising``) the next rise. Tables are 2 by 2, with the data slew as ``index_1`` and the
-       clock slew as ``index_2``, both 0.06 and 1.5 ns. ``rise_constraint`` is for rising data and
-       ``fall_constraint`` for falling data. The rise must pass the new D with the output's settled
-       delay from the clock in setup, and must leave the old D within half swing in hold.
+     - From the old D stored with the clock low, D moves before (``setup_rising``) or after
+       (``hold_rising``) the clock's first rise. Tables are 2 by 2, with the data slew as
+       ``index_1`` and the clock slew as ``index_2``, both 0.06 and 1.5 ns. ``rise_constraint`` is
+       for rising data and ``fall_constraint`` for falling data. The rise must pass the new D with
+       the output's settled delay from the clock in setup, and must leave the old D within half
+       swing in hold.
    * - minimum high pulse
-     - D changes while the clock is low after the storing rise, then the clock rises and falls
+     - D changes while the clock is low from the stored state, then the clock rises and falls
        after a given width. The output must take the new D with its settled delay from the clock's
        rise and keep it after the fall. It is written as ``rise_constraint`` of the clock's
        ``min_pulse_width`` group.
    * - minimum low pulse
-     - D changes while the clock is high after the storing rise, then the clock falls and rises
+     - D changes while the clock is high from the stored state, then the clock falls and rises
        after a given width. The rise that ends the pulse must pass the new D by the rule of setup.
        It is written as ``fall_constraint``.
    * - pin energy
      - The clock moves and returns with D held at 0 and at 1, the output equal to D (``when``
        ``!D&!Q`` and ``D&Q``). D moves and returns with the clock low and with it high, the output
-       held (``!CLK`` and ``CLK``). Each is written as ``internal_power`` by input slew.
+       held (``!CLK`` and ``CLK``). These runs have no ``.ic`` line. Each starts with a clock
+       rise that stores D, and the pin first moves 1 ns after the last edge of that set-up. Each
+       is written as ``internal_power`` by input slew.
    * - pin capacitance
      - The greatest charge over VDD of the runs that move the pin, with the clock's rises of the
        clock to output arc.
@@ -266,8 +272,9 @@ side states inside one run. Leakage is one more process per cell and corner. A l
 hold and pulse width searches each take one process per bisection step, which runs every table
 entry and data edge of that step. A clock gate's four searches share one process per step, since
 each start loads the kit's models, and one more judges the high pulse's falling enable. A
-flip-flop's four searches share one process per step in the same way. A pool of
-one worker per core runs the processes, each in its own folder under build/characterise, which is
-emptied before the run. An ngspice error, a missing or unreadable waveform, or an edge that does
-not cross a threshold stops the characterisation with the cell, arc and grid point named.
+flip-flop's four searches share one process per step for each D edge, whose deck holds the
+stored value of that edge. A pool of one worker per core runs the processes, each in its own
+folder under build/characterise, which is emptied before the run. An ngspice error, a missing or
+unreadable waveform, or an edge that does not cross a threshold stops the characterisation with
+the cell, arc and grid point named.
 ``make lib`` prints the ngspice processor time that each cell took over all corners.

@@ -171,7 +171,8 @@ def test_unknown_search_kind_fails():
 def search_with(monkeypatch, boundary, falling_passes=True):
     """Every search against a made-up cell that passes from boundary on, and a high pulse with GATE
     falling that passes or fails at any width."""
-    def trials(cell, corner, load, tried, settled, folder, stimulus):
+    def trials(cell, corner, load, tried, settled, folder, stimulus, initial=()):
+        assert initial == (), "a clock gate's deck sets no stored state"
         return [(falling_passes if (item.kind, item.edge) == ("high", "fall") else value >= boundary,
                  "made-up reason", (1e-10, 1e-10)) for item, value in tried]
     monkeypatch.setattr(constraints, "judge_trials", trials)

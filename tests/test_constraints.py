@@ -143,7 +143,8 @@ def corner():
 
 def bisect_with(monkeypatch, boundary):
     """Runs the search against a made-up cell that passes every value at or above boundary."""
-    def trials(cell, corner, load, tried, settled, folder, stimulus):
+    def trials(cell, corner, load, tried, settled, folder, stimulus, initial=()):
+        assert initial == (), "a latch's deck sets no stored state"
         return [(value >= boundary, "", (1e-10,)) for _, value in tried]
     monkeypatch.setattr(constraints, "judge_trials", trials)
     item = Search("setup", "rise", 6e-11, 6e-11, -1e-9, 1.5e-9)

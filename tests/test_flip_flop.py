@@ -4,6 +4,7 @@
 
 import shutil
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
@@ -28,6 +29,10 @@ FLOP = CellView("made_up_dff", "made_up_dff.spice", ("D", "CLK", "Q", "VDD", "VS
 KIT  = replace(FLOP, name="made_up_kit_dff", ports=("Q", "CLK", "D", "RESET_B", "VDD", "VSS"),
                storage={"net4": "IQM", "net5": "IQ"}, ties={"RESET_B": 1})
 
+# .ic lines of the decks that start from D stored at 0 and at 1, by the levels of STORAGE
+STORED = {0: ".ic v(xdut.m)=0 v(xdut.mb)=1.2 v(xdut.s)=1.2 v(xdut.sb)=0",
+          1: ".ic v(xdut.m)=1.2 v(xdut.mb)=0 v(xdut.s)=0 v(xdut.sb)=1.2"}
+
 
 def half_swing_times(points, vdd=VDD):
     """Times at which a source's straight segments pass half swing, in order."""
@@ -47,26 +52,40 @@ def trial(kind, edge, value, clock_slew=SLEW):
     return Search(kind, edge, SLEW, clock_slew, -1e-9, 3e-9), value
 
 
+def old_level(edge):
+    """The D level stored before a trial of a D edge."""
+    return 0 if edge == "rise" else 1
+
+
+def netlist_part(deck):
+    """The lines of a deck before its control block, where the .ic line belongs."""
+    return deck.split(".control")[0].splitlines()
+
+
 # ------------------------------------------------------------------------------
 # Recorded trials, each pass condition just inside and just past
 # ------------------------------------------------------------------------------
 
-# Each ff_ case is a trial of the tt search of ad_dff_1 on the netlist of its schematic, thinned to
-# the samples that straight segments need within 3 mV. The end-level cases are the setup capture
-# with Q clipped at a share of the rail, and the hold cases a held Q with one triangular bump added
-# 200 ps after CLK's 50% point. Every edge is 60 ps from 20% to 80%, and each value below is the
-# search's value of that trial.
-SETUP_VALUE = 97.13134765625e-12       # the setup capture, D rising
-HOLD_VALUE  = -74.0966796875e-12       # the held Q, D rising
-LOW_SHORT   = 126.5625e-12             # a low pulse too short for the master to take D
-LOW_WIDE    = 156.884765625e-12        # a low pulse just wide enough
-HIGH_VALUE  = 117.333984375e-12        # a high pulse after which Q falls back
-CAPTURED    = 238.943e-12              # CLK to Q of the setup capture as thinned
+# Each ff_ case is a trial of the tt search of ad_dff_1 on its extracted netlist, started from D
+# stored at 0 by the deck's .ic line, with 1 fF on Q, and thinned to the samples that straight
+# segments need within 3 mV. The end-level cases are the setup capture with Q clipped at a share of
+# the rail, and the hold cases a held Q with one triangular bump added 200 ps after CLK's 50% point.
+# Every edge is 60 ps from 20% to 80%, and each value below is the search's value of that trial.
+SETUP_VALUE  = 62.68310546875e-12      # the setup capture, D rising
+HOLD_VALUE   = -46.74072265625e-12     # the held Q, D rising
+LOW_SHORT    = 168.75e-12              # a low pulse too short for the master to take D
+LOW_WIDE     = 197.0947265625e-12      # a low pulse just wide enough
+HIGH_VALUE   = 148.3154296875e-12      # a high pulse after which Q falls back
+CAPTURED     = 296.273e-12             # CLK to Q of the setup capture as thinned
+LOW_SETTLED  = 270.55e-12              # CLK to Q at the passing end of the low pulse search
+HIGH_SETTLED = 270.50e-12              # and of the high pulse search
+TURNED_BACK  = 273.232e-12             # CLK to Q of the high pulse case as thinned
 
 
 def judged(cases, monkeypatch, tmp_path, name, kind, edge, value, settled=None):
     """(passed, reason, delays) of one flip-flop trial whose run leaves the recorded case."""
     def run(deck, folder, name_of_deck="deck"):
+        assert STORED[old_level(edge)] in netlist_part(deck)
         folder.mkdir(parents=True, exist_ok=True)
         shutil.copy(cases / name, folder / "t0.txt")
         return ""
@@ -74,7 +93,8 @@ def judged(cases, monkeypatch, tmp_path, name, kind, edge, value, settled=None):
     item = next(item for item in constraints.flip_flop_searches(kind, CONSTRAINT_SLEWS)
                 if (item.edge, item.data_slew, item.clock_slew) == (edge, SLEW, SLEW))
     found = constraints.judge_trials(FLOP, CORNER, 1e-15, [(item, value)], {item: settled} if settled else {},
-                                     tmp_path / "trial", flip_flop_stimulus)
+                                     tmp_path / "trial", flip_flop_stimulus,
+                                     stimulus.stored_state(FLOP, old_level(edge), VDD))
     return found[0]
 
 
@@ -121,22 +141,22 @@ def test_hold_fails_where_the_edge_passes_the_new_d(judge):
 
 def test_low_pulse_that_loses_the_masters_value_fails(judge):
     passed, reason, delays = judge("ff_low_pulse_loses_the_master.txt", "low", "rise", LOW_SHORT,
-                                   settled=(218.49e-12,))
+                                   settled=(LOW_SETTLED,))
     assert not passed and "not within 10%" in reason and delays == (None,)
 
 
 def test_low_pulse_just_wide_enough_passes_the_new_d(judge):
-    passed, reason, delays = judge("ff_low_pulse_passes.txt", "low", "rise", LOW_WIDE, settled=(218.49e-12,))
+    passed, reason, delays = judge("ff_low_pulse_passes.txt", "low", "rise", LOW_WIDE, settled=(LOW_SETTLED,))
     assert (passed, reason) == (True, "")
-    assert 1.09 < delays[0] / 218.49e-12 < 1.1
+    assert 1.09 < delays[0] / LOW_SETTLED < 1.1
 
 
 def test_high_pulse_after_which_q_falls_back_fails(judge):
-    """Q takes the new D within its settled delay, then loses it when CLK falls."""
+    """Q takes the new D within 1.1 times its settled delay, then loses it when CLK falls."""
     passed, reason, delays = judge("ff_high_pulse_turns_back.txt", "high", "rise", HIGH_VALUE,
-                                   settled=(218.53e-12,))
+                                   settled=(HIGH_SETTLED,))
     assert not passed and "not within 10%" in reason
-    assert delays[0] == pytest.approx(218.8e-12, abs=1e-12)
+    assert delays[0] == pytest.approx(TURNED_BACK, abs=1e-12) and delays[0] < 1.1 * HIGH_SETTLED
 
 
 @pytest.mark.parametrize("name, message", [("constraint_empty.txt", "holds no waveform"),
@@ -162,32 +182,43 @@ def test_trial_output_without_q_fails(cases, monkeypatch, tmp_path):
 # ------------------------------------------------------------------------------
 
 KINDS_AND_EDGES = [(kind, edge) for kind in FLIP_FLOP_KINDS for edge in ("rise", "fall")]
+CONSTRAINED     = {"setup": 1, "hold": 1, "high": 2, "low": 2}   # CLK's half-swing points in a trial
+ROUNDING        = 1e-15         # seconds lost in sums of edge times
 
 
 @pytest.mark.parametrize("kind, edge", KINDS_AND_EDGES)
 @pytest.mark.parametrize("clock_slew", CONSTRAINT_SLEWS)
-def test_every_trial_stores_the_old_d_and_is_judged_after_that_edge(kind, edge, clock_slew):
+def test_every_trial_starts_from_the_old_d_that_the_decks_ic_line_stores(kind, edge, clock_slew, monkeypatch):
+    monkeypatch.setattr(spice, "header", lambda corner: "* models\n")
     search, value = trial(kind, edge, 80e-12, clock_slew)
+    old = old_level(edge)
+    deck = constraints.search_deck(FLOP, CORNER, 1e-15, [(search, value)], flip_flop_stimulus,
+                                   stimulus.stored_state(FLOP, old, VDD))
+    assert netlist_part(deck).count(STORED[old]) == 1 and "uic" not in deck
+
+    # no CLK edge before the constrained one
     points, stop, (expected,) = flip_flop_stimulus(FLOP, search, value, VDD)
-    store = ramp(STORE_SLEW)
-    old = 0 if edge == "rise" else 1
-    assert points["CLK"][:3] == [(0.0, 0.0), (LEAD, 0.0), (LEAD + store, VDD)]
+    assert points["CLK"][0] == (0.0, VDD if kind == "low" else 0.0)
+    assert len(half_swing_times(points["CLK"])) == CONSTRAINED[kind]
     assert points["D"][0] == (0.0, old * VDD)
-    assert first_move(points["D"]) >= LEAD + store + PHASE
-    assert expected.start >= LEAD + store + PHASE and expected.end == stop
+    assert min(first_move(points["D"]), first_move(points["CLK"])) >= LEAD - ROUNDING
+
+    # Q watched from the start, or from a pulse's first edge
+    assert expected.start == (0.0 if kind in ("setup", "hold") else first_move(points["CLK"]))
+    assert expected.end == stop
     assert stop >= max(time for time, _ in points["CLK"] + points["D"]) + 1e-9
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 @pytest.mark.parametrize("kind, ahead", [("setup", 70e-12), ("setup", -40e-12), ("hold", 70e-12), ("hold", -40e-12)])
-def test_setup_and_hold_move_d_about_the_rise_after_a_low_phase(kind, ahead, edge):
+def test_setup_and_hold_move_d_about_the_first_rise(kind, ahead, edge):
     search, value = trial(kind, edge, ahead)
     points, _, (expected,) = flip_flop_stimulus(FLOP, search, value, VDD)
-    stored, fall, rise = half_swing_times(points["CLK"])
+    (rise,) = half_swing_times(points["CLK"])
     (moved,) = half_swing_times(points["D"])
     assert rise - moved == pytest.approx(ahead if kind == "setup" else -ahead, abs=1e-15)
-    assert points["CLK"][5][0] - points["CLK"][4][0] >= PHASE
-    new = 1 if edge == "rise" else 0
+    assert points["CLK"][1][0] >= LEAD - ROUNDING
+    new = 1 - old_level(edge)
     if kind == "setup":
         assert (expected.final, expected.moves, expected.trigger, expected.edge) == (new, True, "v(clk)", "rise")
     else:
@@ -198,10 +229,10 @@ def test_setup_and_hold_move_d_about_the_rise_after_a_low_phase(kind, ahead, edg
 def test_low_pulse_follows_a_d_change_while_clk_is_high(edge):
     search, value = trial("low", edge, 120e-12)
     points, _, (expected,) = flip_flop_stimulus(FLOP, search, value, VDD)
-    stored, fall, rise = half_swing_times(points["CLK"])
+    fall, rise = half_swing_times(points["CLK"])
     assert rise - fall == pytest.approx(120e-12, abs=1e-15)
-    assert points["D"][-1][0] + PHASE <= first_move(points["CLK"][2:])
-    assert (expected.final, expected.moves, expected.edge) == (1 if edge == "rise" else 0, True, "rise")
+    assert points["D"][-1][0] + PHASE <= first_move(points["CLK"])
+    assert (expected.final, expected.moves, expected.edge) == (1 - old_level(edge), True, "rise")
     assert expected.start == pytest.approx(fall - ramp(SLEW) / 2)
 
 
@@ -209,18 +240,19 @@ def test_low_pulse_follows_a_d_change_while_clk_is_high(edge):
 def test_high_pulse_follows_a_d_change_while_clk_is_low(edge):
     search, value = trial("high", edge, 120e-12)
     points, stop, (expected,) = flip_flop_stimulus(FLOP, search, value, VDD)
-    stored, fall, rise, fall_again = half_swing_times(points["CLK"])
-    assert fall_again - rise == pytest.approx(120e-12, abs=1e-15)
-    assert first_move(points["D"]) >= points["CLK"][4][0]
-    assert points["D"][-1][0] + PHASE <= rise - ramp(SLEW) / 2
-    assert (expected.final, expected.moves, expected.start) == (1 if edge == "rise" else 0, True, rise - ramp(SLEW) / 2)
-    assert stop > fall_again
+    rise, fall = half_swing_times(points["CLK"])
+    assert fall - rise == pytest.approx(120e-12, abs=1e-15)
+    assert first_move(points["D"]) >= LEAD
+    assert points["D"][-1][0] + PHASE <= rise - ramp(SLEW) / 2 + ROUNDING
+    assert (expected.final, expected.moves) == (1 - old_level(edge), True)
+    assert expected.start == pytest.approx(rise - ramp(SLEW) / 2)
+    assert stop > fall
 
 
 def test_pulse_under_a_whole_edge_is_a_clipped_triangle_past_half_swing():
     search, value = trial("high", "rise", 30e-12)
     points, _, _ = flip_flop_stimulus(FLOP, search, value, VDD)
-    peak = max(volts for time, volts in points["CLK"][5:])
+    peak = max(volts for time, volts in points["CLK"])
     assert VDD / 2 < peak < VDD
     assert half_swing_times(points["CLK"])[-1] - half_swing_times(points["CLK"])[-2] == pytest.approx(30e-12)
 
@@ -244,18 +276,38 @@ def test_search_kinds_and_their_edges():
         assert {item.data_slew for item in found} == {STORE_SLEW} and {item.low for item in found} == {0.0}
 
 
-def test_search_bisects_every_kind_in_one_process_per_step(monkeypatch):
+def test_search_bisects_every_kind_in_one_process_per_step_and_per_d_edge(monkeypatch):
     calls = []
 
-    def trials(cell, corner, load, tried, settled, folder, stimulus):
-        calls.append((folder, stimulus))
+    def trials(cell, corner, load, tried, settled, folder, made, initial):
+        calls.append((Path(folder), made, tuple(initial), {item.edge for item, _ in tried},
+                      {item.kind for item, _ in tried}))
         return [(value >= 123.4e-12, "made-up reason", (1e-10,)) for _, value in tried]
     monkeypatch.setattr(constraints, "judge_trials", trials)
     found = constraints.flip_flop_search(FLOP, CORNER, 1e-15, CONSTRAINT_SLEWS, "unused")
     assert sorted({item.kind for item in found}) == sorted(FLIP_FLOP_KINDS) and len(found) == 24
     for item, value in found.items():
         assert 123.4e-12 <= value < 123.4e-12 + (item.high - item.low) / 2 ** constraints.STEPS
-    assert len(calls) == 1 + constraints.STEPS and {stimulus for _, stimulus in calls} == {flip_flop_stimulus}
+    assert len(calls) == 2 * (1 + constraints.STEPS) and {made for _, made, _, _, _ in calls} == {flip_flop_stimulus}
+    for folder, _, initial, edges, kinds in calls:
+        (edge,) = edges
+        assert folder.parent == Path("unused", edge) and kinds == set(FLIP_FLOP_KINDS)
+        assert initial == (STORED[old_level(edge)],)
+    assert sum(edges == {"rise"} for _, _, _, edges, _ in calls) == 1 + constraints.STEPS
+
+
+def test_stored_state_holds_every_storage_net_at_its_level_for_either_d():
+    assert stimulus.stored_state(FLOP, 0, VDD) == [STORED[0]]
+    assert stimulus.stored_state(FLOP, 1, VDD) == [STORED[1]]
+    assert stimulus.stored_state(KIT, 1, VDD) == [".ic v(xdut.net4)=1.2 v(xdut.net5)=1.2"]
+
+
+@pytest.mark.parametrize("storage, message", [({"M": "D"}, "no level given for D"),
+                                              ({"M": "IQM&"}, "function 'IQM&' ends early"),
+                                              ({"M-1": "IQM"}, "port 'M-1' can't be a node name")])
+def test_stored_state_of_a_wrong_storage_description_fails(storage, message):
+    with pytest.raises(CharacteriseError, match=message):
+        stimulus.stored_state(replace(FLOP, storage=storage), 0, VDD)
 
 
 # ------------------------------------------------------------------------------
@@ -490,19 +542,18 @@ def ramp_at(time, edges, level):
 
 
 def clock_waves(delay_rise, delay_fall):
-    """A run of the flip-flop's CLK to Q schedule in which Q follows the two measured CLK rises.
+    """A run of the flip-flop's CLK to Q schedule, from Q stored at 0, in which Q follows the two CLK rises.
 
     VDD gives 10 uA while Q rises and 20 uA while it falls, and CLK's source takes 2 uA about the
     first measured rise and 3 uA about the second."""
     at = clocking.flip_flop_schedule(SLEW, 12e-15, 1)
     length, store = ramp(SLEW), ramp(STORE_SLEW)
-    clk = [(at["stored"] + store / 2, store, 1), (at["fall"] + length / 2, length, 0),
-           (at["rise"] + length / 2, length, 1), (at["fall_again"] + length / 2, length, 0),
+    clk = [(at["rise"] + length / 2, length, 1), (at["fall"] + length / 2, length, 0),
            (at["rise_again"] + length / 2, length, 1)]
     d = [(at["data_rise"] + store / 2, store, 1), (at["data_fall"] + store / 2, store, 0)]
     q = [(at["rise"] + length / 2 + delay_rise, length, 1), (at["rise_again"] + length / 2 + delay_fall, length, 0)]
     supply = [(q[0][0], 10e-6), (q[1][0], 20e-6)]
-    feed = [(clk[2][0], 2e-6), (clk[4][0], 3e-6)]
+    feed = [(clk[0][0], 2e-6), (clk[2][0], 3e-6)]
     times = sorted({round(step * 5e-12, 15) for step in range(round(at["stop"] / 5e-12))} | {at["stop"]})
 
     def bump(time, bumps):
@@ -519,11 +570,19 @@ def clock_waves(delay_rise, delay_fall):
 def test_clock_arc_takes_q_rising_then_falling_from_the_two_measured_rises(monkeypatch, tmp_path, delay_rise,
                                                                           delay_fall):
     def run(deck, folder, name="deck"):
+        assert netlist_part(deck).count(STORED[0]) == 1 and "uic" not in deck
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "i0_j0.txt").write_text(clock_waves(delay_rise, delay_fall))
         return ""
     monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "header", lambda corner: "* models\n")
     grid = Grid((SLEW,), (12e-15,))
+
+    # the first CLK edge is the measured rise, on D already at 1
+    waves, _, windows = clocking.clock_edges(FLOP, SLEW, 12e-15)
+    assert waves["CLK"].level == 0 and waves["CLK"].edges[0][0] == windows["rise"][0]
+    assert waves["D"].level == 0 and waves["D"].edges[0][0] + ramp(STORE_SLEW) < windows["rise"][0]
+
     result = clocking.clock_arc(FLOP, CORNER, grid, tmp_path / "arc")
     assert result.tables["cell_rise"][0][0] == pytest.approx(delay_rise, abs=0.5e-12)
     assert result.tables["cell_fall"][0][0] == pytest.approx(delay_fall, abs=0.5e-12)

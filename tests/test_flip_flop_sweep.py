@@ -12,6 +12,7 @@ from adroit.characterise.cell import describe
 from adroit.characterise.constraints import flip_flop_stimulus
 from adroit.characterise.corners import Corner
 from adroit.characterise.grid import CONSTRAINT_SLEWS, LOADS
+from adroit.characterise.stimulus import stored_state
 from adroit.lef import pin_directions
 from test_second_simulation import kit_ngspice, run_deck
 
@@ -56,8 +57,9 @@ def pwl(points):
 def deck(netlist, points, kind):
     """One transient for each point: a setup offset of D before CLK, or a CLK low pulse width.
 
-    CLK's first rise stores D at 0. Q's delay runs from CLK's second rise, which is the judged rise
-    in both kinds, to Q's first rise."""
+    CLK's first rise stores D at 0, where the characteriser's trials start from the .ic line of
+    stored_state instead, so the sweep also checks that start. Q's delay runs from CLK's second
+    rise, which is the judged rise in both kinds, to Q's first rise."""
     stored = [(0, 0)] + ramp_points(STORE + RAMP / 2, 0, 1)
     runs = []
     for index, value in enumerate(points):
@@ -117,7 +119,8 @@ def test_rising_d_agrees_with_a_5_ps_sweep(flop, kind, wide):
     folder, netlist, cell = flop
     item = next(item for item in constraints.flip_flop_searches(kind, CONSTRAINT_SLEWS)
                 if (item.edge, item.clock_slew) == ("rise", SLEW))
-    stated = constraints.search(cell, CORNER, LOADS[0], [item], folder / f"{kind}_search", flip_flop_stimulus)[item]
+    stated = constraints.search(cell, CORNER, LOADS[0], [item], folder / f"{kind}_search", flip_flop_stimulus,
+                                stored_state(cell, 0, CORNER.vdd))[item]
 
     count = round(REACH / STEP)
     first = round(stated / STEP) * STEP - count * STEP
