@@ -18,8 +18,13 @@ from adroit.characterise.stimulus import (PHASE, PREPARE, QUIET, STORE_SLEW, dec
 CORRECT      = 0.10     # share of the swing a judged output may lie from its rail at the end
 PUSH_OUT     = 0.10     # share by which a constrained delay may exceed its settled value
 HALF_SWING   = 0.50     # share of the swing an output that must hold may move
-STEPS        = 12       # bisection steps of every constraint search
-SPAN         = 2.5e-9   # the least bracket of a constraint search
+STEPS        = 12       # bisection steps of a latch or clock gate search
+SPAN         = 2.5e-9   # the least bracket of a latch or clock gate search
+
+# A flip-flop search bisects a bracket half as wide in one step fewer, so that its last step stays
+# near 1 ps at the stated slews and ad_dff_1 keeps within its budget of processor time.
+FLIP_FLOP_STEPS = 11
+FLIP_FLOP_SPAN  = 1.25e-9
 
 FLIP_FLOP_KINDS = ("setup", "hold", "high", "low")   # high and low being CLK pulse widths
 
@@ -126,27 +131,28 @@ class Search:
         return f"{self.kind}_{self.edge}_{self.data_slew * 1e12:.0f}ps_{self.clock_slew * 1e12:.0f}ps"
 
 
-def bracket(kind, data_slew, clock_slew):
+def bracket(kind, data_slew, clock_slew, span=SPAN):
     """The values between which each search bisects, wide enough for the slowest edges."""
     edges = ramp(data_slew) + ramp(clock_slew)
     if kind == "pulse":
-        return 0.0, SPAN + 2 * ramp(clock_slew)
-    return -(SPAN / 2 + edges), SPAN + edges
+        return 0.0, span + 2 * ramp(clock_slew)
+    return -(span / 2 + edges), span + edges
 
 
-def searches(kind, data_slews, clock_slews):
+def searches(kind, data_slews, clock_slews, span=SPAN):
     found = []
     for data_slew in data_slews:
         for clock_slew in clock_slews:
             for edge in ("rise", "fall"):
-                low, high = bracket(kind, data_slew, clock_slew)
+                low, high = bracket(kind, data_slew, clock_slew, span)
                 found.append(Search(kind, edge, data_slew, clock_slew, low, high))
     return found
 
 
-def pulse_searches(kind, slews, edges=("rise", "fall")):
+def pulse_searches(kind, slews, edges=("rise", "fall"), span=SPAN):
     """Pulse width searches by clock slew, the data moving at the store slew before the pulse."""
-    return [Search(kind, edge, STORE_SLEW, slew, *bracket("pulse", STORE_SLEW, slew)) for slew in slews for edge in edges]
+    return [Search(kind, edge, STORE_SLEW, slew, *bracket("pulse", STORE_SLEW, slew, span))
+            for slew in slews for edge in edges]
 
 
 def pulse_points(start, length, width, vdd):
@@ -199,23 +205,31 @@ def latch_stimulus(cell, search, value, vdd):
 def flip_flop_stimulus(cell, search, value, vdd):
     """Source points, the run's end and Q's expectation for one value of a flip-flop search.
 
-    Every trial starts from the old D stored in master and slave, which the deck's .ic sets. Setup
-    and hold move D before or after the first rise, which must pass the new D in setup and the old
-    one in hold. A low pulse follows a D change while CLK is high, and the rise that ends it must
-    pass the new D. A high pulse follows a D change while CLK is low, and Q must take the new D and
-    keep it after CLK falls."""
+    Every trial starts from the old D stored in master and slave, which the deck's .ic sets, with
+    CLK in the other phase. CLK's first edge brings it into the phase before the constrained edge,
+    and charges the inner nodes of the clocked stacks as a real edge does. From .ic alone they sit
+    at their leakage levels, which sped up the slave and made setup read 4 to 9 ps short.
+
+    Setup and hold move D before or after the next rise, which must pass the new D in setup and the
+    old one in hold. A low pulse follows a D change while CLK is high, and the rise that ends it
+    must pass the new D. A high pulse follows a D change while CLK is low, and Q must take the new
+    D and keep it after CLK falls."""
     clock, data, output = cell.flip_flop["clock"], cell.flip_flop["next_state"], cell.flip_flop["output"]
     clock_length, data_length = ramp(search.clock_slew), ramp(search.data_slew)
+    store = ramp(STORE_SLEW)
     old = 0 if search.edge == "rise" else 1
     new = 1 - old
     q, trigger = f"v({node(output)})", f"v({node(clock)})"
+    fallen = [(0.0, vdd), (LEAD, vdd), (LEAD + store, 0.0)]
+    risen = [(0.0, 0.0), (LEAD, 0.0), (LEAD + store, vdd)]
+    ready = LEAD + store + PHASE
 
-    # setup and hold, on the first rise
+    # setup and hold, on the rise after the low phase
     if search.kind in ("setup", "hold"):
         ahead = value if search.kind == "setup" else -value
-        rises = LEAD + max(clock_length / 2, ahead + data_length / 2)
+        rises = ready + max(clock_length / 2, ahead + data_length / 2)
         moved = rises - ahead
-        points = {clock: [(0.0, 0.0), (rises - clock_length / 2, 0.0), (rises + clock_length / 2, vdd)],
+        points = {clock: fallen + [(rises - clock_length / 2, 0.0), (rises + clock_length / 2, vdd)],
                   data: [(0.0, old * vdd), (moved - data_length / 2, old * vdd), (moved + data_length / 2, new * vdd)]}
         stop = max(rises + clock_length / 2, moved + data_length / 2) + QUIET
         if search.kind == "setup":
@@ -225,22 +239,22 @@ def flip_flop_stimulus(cell, search, value, vdd):
     # pulse widths, D moving while CLK is high before a low pulse and while it is low before a high one
     if search.kind not in ("high", "low"):
         raise CharacteriseError(f"{cell.name}: no flip-flop search of kind {search.kind}")
-    opened = LEAD + data_length + PHASE + clock_length / 2
+    opened = ready + data_length + PHASE + clock_length / 2
     pulse = pulse_points(opened, clock_length, value, vdd)
     start, stop = opened - clock_length / 2, opened + value + clock_length / 2 + QUIET
-    points = {data: [(0.0, old * vdd), (LEAD, old * vdd), (LEAD + data_length, new * vdd)]}
+    points = {data: [(0.0, old * vdd), (ready, old * vdd), (ready + data_length, new * vdd)]}
     if search.kind == "low":
-        points[clock] = [(0.0, vdd)] + [(time, vdd - volts) for time, volts in pulse]
+        points[clock] = risen + [(time, vdd - volts) for time, volts in pulse]
     else:
-        points[clock] = [(0.0, 0.0)] + pulse
+        points[clock] = fallen + pulse
     return points, stop, (Expected(q, new, True, start, stop, trigger, "rise"),)
 
 
 def flip_flop_searches(kind, slews):
     """Setup and hold by D and CLK slew, pulse widths by CLK slew, each for both D edges."""
     if kind in ("setup", "hold"):
-        return searches(kind, slews, slews)
-    return pulse_searches(kind, slews)
+        return searches(kind, slews, slews, FLIP_FLOP_SPAN)
+    return pulse_searches(kind, slews, span=FLIP_FLOP_SPAN)
 
 
 # ------------------------------------------------------------------------------
@@ -287,8 +301,8 @@ def judge_trials(cell, corner, load, trials, settled, folder, stimulus=latch_sti
     return found
 
 
-def search(cell, corner, load, every, folder, stimulus=latch_stimulus, initial=()):
-    """Bisects every search to STEPS steps; {search: least passing value}."""
+def search(cell, corner, load, every, folder, stimulus=latch_stimulus, initial=(), steps=STEPS):
+    """Bisects every search to a number of steps; {search: least passing value}."""
     folder = Path(folder)
     trials = [(item, item.high) for item in every] + [(item, item.low) for item in every]
     results = judge_trials(cell, corner, load, trials, {}, folder / "bounds", stimulus, initial)
@@ -303,7 +317,7 @@ def search(cell, corner, load, every, folder, stimulus=latch_stimulus, initial=(
             raise ConstraintError(f"{cell.name} {item.name} at {corner.name}: the tight end "
                                   f"{value * 1e12:.1f} ps passes, so the search has no failing side")
     bounds = {item: [item.low, item.high] for item in every}
-    for step in range(STEPS):
+    for step in range(steps):
         trials = [(item, sum(bounds[item]) / 2) for item in every]
         results = judge_trials(cell, corner, load, trials, settled, folder / f"step{step:02d}", stimulus, initial)
         for (item, value), (passed, _, _) in zip(trials, results):
@@ -320,5 +334,5 @@ def flip_flop_search(cell, corner, load, slews, folder):
     for edge, old in (("rise", 0), ("fall", 1)):
         every = [item for kind in FLIP_FLOP_KINDS for item in flip_flop_searches(kind, slews) if item.edge == edge]
         found |= search(cell, corner, load, every, Path(folder) / edge, flip_flop_stimulus,
-                        stored_state(cell, old, corner.vdd))
+                        stored_state(cell, old, corner.vdd), FLIP_FLOP_STEPS)
     return found
