@@ -368,9 +368,9 @@ def environment(name):
     return value
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m adroit.glitch",
-                                     description="Counts GCLK faults and energy of an icg_glitch run in $SIGNOFF_DIR.")
+def bench_main(bench, module, description, deck, waveform, figures, expected=None, argv=None):
+    """The command of a bench: write its deck with --deck, or read a run in $SIGNOFF_DIR and print its figures."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m {module}", description=description)
     parser.add_argument("--deck", type=Path, help="write the bench's deck here instead")
     args = parser.parse_args(argv)
     try:
@@ -382,17 +382,22 @@ def main(argv=None):
             vdd = float(environment("SIGNOFF_VDD"))
         except ValueError:
             raise GlitchError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a number") from None
-        waves = spice.read_waveforms(folder / WAVEFORM)
-        check_ports(folder / "cells.spice")
+        waves = spice.read_waveforms(folder / waveform)
+        check_ports(folder / "cells.spice", expected=expected)
         found, notes = figures(waves, vdd)
     except CharacteriseError as error:
-        print(f"icg_glitch: {error}", file=sys.stderr)
+        print(f"{bench}: {error}", file=sys.stderr)
         return 1
     for note in notes:
         print(note)
     for name, value in found.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    return bench_main("icg_glitch", "adroit.glitch", "Counts GCLK faults and energy of an icg_glitch run in $SIGNOFF_DIR.",
+                      deck, WAVEFORM, figures, argv=argv)
 
 
 if __name__ == "__main__":

@@ -2,17 +2,15 @@
 # powerup.py    flip-flop power-up bench and its first captures
 # ------------------------------------------------------------------------------
 
-import argparse
 import itertools
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 from adroit.characterise import CharacteriseError, measure, spice
 from adroit.characterise.cell import node, subckt_ports
 from adroit.characterise.grid import LOADS, SLEWS, STATED_LOAD, STATED_SLEW, ramp, window
 from adroit.characterise.constraints import present
-from adroit.glitch import check_ports, environment, instance, level
+from adroit.glitch import bench_main, instance, level
 
 GENERATOR = "python3 -m adroit.powerup --deck"
 WAVEFORM  = "power_up.txt"
@@ -202,30 +200,8 @@ def figures(waves, vdd, flops=FLOPS):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m adroit.powerup",
-                                     description="Counts wrong first captures of a power_up run in $SIGNOFF_DIR.")
-    parser.add_argument("--deck", type=Path, help="write the bench's deck here instead")
-    args = parser.parse_args(argv)
-    try:
-        if args.deck:
-            args.deck.write_text(deck())
-            return 0
-        folder = Path(environment("SIGNOFF_DIR"))
-        try:
-            vdd = float(environment("SIGNOFF_VDD"))
-        except ValueError:
-            raise PowerUpError(f"SIGNOFF_VDD {environment('SIGNOFF_VDD')!r} is not a number") from None
-        waves = spice.read_waveforms(folder / WAVEFORM)
-        check_ports(folder / "cells.spice", expected=ports())
-        found, lines = figures(waves, vdd)
-    except CharacteriseError as error:
-        print(f"power_up: {error}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    for name, value in found.items():
-        print(f"{name} = {value}")
-    return 0
+    return bench_main("power_up", "adroit.powerup", "Counts wrong first captures of a power_up run in $SIGNOFF_DIR.",
+                      deck, WAVEFORM, figures, ports(), argv)
 
 
 if __name__ == "__main__":

@@ -4,6 +4,8 @@
 
 import json
 import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -53,3 +55,18 @@ def derived(template, rules_with):
     def make(**changes):
         return Template(rules_with(**changes), template.layers).derive()
     return make
+
+
+@pytest.fixture
+def opensta(tmp_path):
+    """Reads a Liberty file in OpenSTA and returns what it said, with its count of cells."""
+    def read(path):
+        assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+        script = tmp_path / "read.tcl"
+        script.write_text(f"read_liberty {path}\nputs \"CELLS [llength [get_lib_cells */*]]\"\nexit\n")
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                              capture_output=True, text=True, timeout=120)
+        said = done.stdout + done.stderr
+        assert done.returncode == 0, said
+        return said
+    return read

@@ -106,15 +106,9 @@ def test_latch_pulse_keeps_a_high_width_alone(tmp_path):
     assert "rise_constraint (pulse_template_2)" in text and "fall_constraint" not in text
 
 
-def test_opensta_reads_the_clock_gate_without_a_warning(written, tmp_path):
+def test_opensta_reads_the_clock_gate_without_a_warning(written, opensta):
     path, _ = written
-    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nputs \"CELLS [llength [get_lib_cells */*]]\"\nexit\n")
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                          capture_output=True, text=True, timeout=120)
-    said = done.stdout + done.stderr
-    assert done.returncode == 0, said
+    said = opensta(path)
     assert "CELLS 1" in said and "Warning" not in said and "Error" not in said
 
 

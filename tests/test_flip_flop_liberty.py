@@ -101,15 +101,9 @@ def test_setup_tables_keep_rising_data_as_rise_constraint(written):
 # Tools
 # ------------------------------------------------------------------------------
 
-def test_opensta_reads_the_flip_flop_without_a_warning(written, tmp_path):
+def test_opensta_reads_the_flip_flop_without_a_warning(written, opensta):
     path, _ = written
-    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nputs \"CELLS [llength [get_lib_cells */*]]\"\nexit\n")
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                          capture_output=True, text=True, timeout=120)
-    said = done.stdout + done.stderr
-    assert done.returncode == 0, said
+    said = opensta(path)
     assert "CELLS 1" in said and "Warning" not in said and "Error" not in said
 
 

@@ -87,14 +87,8 @@ def test_yosys_reads_the_flip_flop_as_a_rising_edge_register(path, tmp_path):
 
 
 @pytest.mark.parametrize("path", [OWN, KIT], ids=["own", "kit"])
-def test_opensta_reads_the_flip_flop_without_a_warning(path, tmp_path):
-    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {path}\nputs \"CELLS [llength [get_lib_cells */*]]\"\nexit\n")
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
-                          capture_output=True, text=True, timeout=120)
-    said = done.stdout + done.stderr
-    assert done.returncode == 0, said
+def test_opensta_reads_the_flip_flop_without_a_warning(path, opensta):
+    said = opensta(path)
     assert "CELLS 1" in said and "Warning" not in said and "Error" not in said
 
 

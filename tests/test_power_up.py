@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from adroit import powerup
+from adroit import glitch, powerup
 from adroit.characterise import CharacteriseError, measure, spice
 from adroit.powerup import NEXT, SETTLED, Flop
 
@@ -225,14 +225,14 @@ def test_cell_with_other_port_order_fails(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(cells({"ad_dff_1": ("CLK", "D", "Q", "VDD", "VSS")}))
     with pytest.raises(CharacteriseError, match="the deck was written for D CLK Q VDD VSS"):
-        powerup.check_ports(path, expected=powerup.ports())
+        glitch.check_ports(path, expected=powerup.ports())
 
 
 def test_run_without_the_flip_flop_fails(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(".subckt ad_inv_1 A Y VDD VSS\n.ends\n")
     with pytest.raises(CharacteriseError, match="has no subcircuit ad_dff_1"):
-        powerup.check_ports(path, expected=powerup.ports())
+        glitch.check_ports(path, expected=powerup.ports())
 
 
 # ------------------------------------------------------------------------------

@@ -221,55 +221,44 @@ def assemble_latch(cell, results, single):
                         latch={"enable": enable, "data_in": data})
 
 
-def assemble_clock_gate(cell, results, single):
-    enable, clock, output = clockgate.pins(cell)
+def clocked_pins(cell, mine, data, clock, arc, kinds, held, single):
+    """The data pin with setup and hold to the clock's rise, and the clock pin with its high and low
+    widths, each with its held powers, in the cell's pin order."""
     grid, slews = grid_for(cell, single), slews_for(single)
-    mine = {what: result for (name, what), result in results.items() if name == cell.name}
-    gated = mine["clock",]
-    powers = {pin: [mine["power", pin, when] for when in states] for pin, states in clockgate.held_states(cell).items()}
-    found = {kind: {item: value for item, value in mine["search",].items() if item.kind == kind}
-             for kind in clockgate.KINDS}
+    powers = {pin: [mine["power", pin, when] for when in states] for pin, states in held.items()}
+    found = {kind: {item: value for item, value in mine["search",].items() if item.kind == kind} for kind in kinds}
     widths = {kind: [constraints.worst([value for item, value in found[kind].items() if item.clock_slew == slew])
                      for slew in slews] for kind in ("high", "low")}
-    enable_pin = liberty.InputPin(
-        enable, max(power.rise_capacitance for power in powers[enable]),
-        max(power.fall_capacitance for power in powers[enable]), grid.slews[-1],
+    data_pin = liberty.InputPin(
+        data, max(power.rise_capacitance for power in powers[data]),
+        max(power.fall_capacitance for power in powers[data]), grid.slews[-1],
         constraints=[constraint("setup_rising", clock, found["setup"], slews),
                      constraint("hold_rising", clock, found["hold"], slews)],
-        powers=powers[enable])
+        powers=powers[data])
     clock_pin = liberty.InputPin(
-        clock, max([gated.rise_capacitance] + [power.rise_capacitance for power in powers[clock]]),
-        max([gated.fall_capacitance] + [power.fall_capacitance for power in powers[clock]]), grid.slews[-1],
+        clock, max([arc.rise_capacitance] + [power.rise_capacitance for power in powers[clock]]),
+        max([arc.fall_capacitance] + [power.fall_capacitance for power in powers[clock]]), grid.slews[-1],
         clock=True, pulse=liberty.Pulse(slews, widths["high"], widths["low"]), powers=powers[clock])
-    inputs = sorted([enable_pin, clock_pin], key=lambda pin: cell.inputs.index(pin.name))
-    outputs = [liberty.OutputPin(output, clockgate.function(cell), grid.loads[-1], [gated])]
+    return sorted([data_pin, clock_pin], key=lambda pin: cell.inputs.index(pin.name))
+
+
+def assemble_clock_gate(cell, results, single):
+    enable, clock, output = clockgate.pins(cell)
+    mine = {what: result for (name, what), result in results.items() if name == cell.name}
+    gated = mine["clock",]
+    inputs = clocked_pins(cell, mine, enable, clock, gated, clockgate.KINDS, clockgate.held_states(cell), single)
+    outputs = [liberty.OutputPin(output, clockgate.function(cell), grid_for(cell, single).loads[-1], [gated])]
     return liberty.Cell(cell.name, cell.area, inputs, outputs, mine["leakage",],
                         clock_gate={"enable": enable, "clock": clock, "output": output})
 
 
 def assemble_flip_flop(cell, results, single):
     clock, data, output = cell.flip_flop["clock"], cell.flip_flop["next_state"], cell.flip_flop["output"]
-    grid, slews = grid_for(cell, single), slews_for(single)
     mine = {what: result for (name, what), result in results.items() if name == cell.name}
     captured = mine["clock",]
-    powers = {pin: [mine["power", pin, when] for when in states]
-              for pin, states in power.flip_flop_held_states(cell).items()}
-    found = {kind: {item: value for item, value in mine["search",].items() if item.kind == kind}
-             for kind in constraints.FLIP_FLOP_KINDS}
-    widths = {kind: [constraints.worst([value for item, value in found[kind].items() if item.clock_slew == slew])
-                     for slew in slews] for kind in ("high", "low")}
-    data_pin = liberty.InputPin(
-        data, max(held.rise_capacitance for held in powers[data]),
-        max(held.fall_capacitance for held in powers[data]), grid.slews[-1],
-        constraints=[constraint("setup_rising", clock, found["setup"], slews),
-                     constraint("hold_rising", clock, found["hold"], slews)],
-        powers=powers[data])
-    clock_pin = liberty.InputPin(
-        clock, max([captured.rise_capacitance] + [held.rise_capacitance for held in powers[clock]]),
-        max(held.fall_capacitance for held in powers[clock]), grid.slews[-1],
-        clock=True, pulse=liberty.Pulse(slews, widths["high"], widths["low"]), powers=powers[clock])
-    inputs = sorted([data_pin, clock_pin], key=lambda pin: cell.inputs.index(pin.name))
-    outputs = [liberty.OutputPin(output, liberty.STATE, grid.loads[-1], [captured])]
+    inputs = clocked_pins(cell, mine, data, clock, captured, constraints.FLIP_FLOP_KINDS,
+                          power.flip_flop_held_states(cell), single)
+    outputs = [liberty.OutputPin(output, liberty.STATE, grid_for(cell, single).loads[-1], [captured])]
     return liberty.Cell(cell.name, cell.area, inputs, outputs, mine["leakage",],
                         flip_flop={"clocked_on": clock, "next_state": data})
 

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from adroit.characterise import CharacteriseError, constraints, logic, measure, power, spice
 from adroit.characterise.cell import node, storage_levels
+from adroit.characterise.clocking import clock_run_name
 from adroit.characterise.combinational import TABLES, ArcResult, measure_edge
 from adroit.characterise.constraints import ConstraintError, Expected, present, pulse_points
 from adroit.characterise.grid import LEAD, ramp, window
@@ -41,10 +42,6 @@ def clock_schedule(slew, load, drive):
     gate = again + window(STORE_SLEW, load, drive)
     gated = gate + ramp(STORE_SLEW) + PREPARE
     return {"rise": rise, "fall": fall, "again": again, "gate": gate, "gated": gated, "stop": gated + span}
-
-
-def clock_run_name(slew_index, load_index):
-    return f"i{slew_index}_j{load_index}"
 
 
 def clock_deck(cell, corner, grid):
