@@ -200,11 +200,21 @@ group with ``clocked_on`` and ``next_state`` at the end of the cell, and the out
 ``IQ``. The slave's closed loop has no defined DC operating point, so each deck of the clock to
 output arc and of the searches holds an ``.ic`` line that sets every storage net to its level
 with the old D in both master and slave. The transients run without ``uic``, so the operating
-point holds those nets at their levels and frees them when the run starts, and the first clock
-edge of a run is the one measured or constrained. The searches of each D edge have their own
-deck, since the line applies to every run of a deck. A pulse width run gives D's change at least
-0.5 ns, about twice the least clock pulse found at ss, before the pulse starts. The modules named
-in section 4 measure the figures in the table below with its pass rule.
+point holds those nets at their levels and frees them when the run starts. The searches of each
+D edge have their own deck, since the line applies to every run of a deck. The modules named in
+section 4 measure the figures in the table below with its pass rule.
+
+A search run starts with the clock in the other phase from the one before its constrained edge.
+The clock's first edge, 0.2 ns into the run with a slew of 0.06 ns, brings it into that phase. It
+falls before setup, hold and a high pulse, and rises before a low pulse. D and the clock move
+next 0.5 ns after that edge ends, and every later phase of a search run lasts at least as long,
+about twice the least clock pulse found at ss. The edge charges the inner nodes of the clocked
+stacks, such as A3 between the slave's input devices and B2 between the master's feedback
+devices, as a real edge does. The ``.ic`` line sets only the storage nets, and from the ``.ic``
+line alone those inner nodes sat at their leakage levels and setup read 4 to 9 ps short. A sweep
+of setup in 5 ps steps on a deck that stores D with a clock rise found the difference. The clock
+to output runs start from the ``.ic`` line alone, and their first clock edge is the one measured,
+since their settled delays agree with those after a storing rise within 0.02 ps.
 
 .. list-table::
    :header-rows: 1
@@ -218,21 +228,21 @@ in section 4 measure the figures in the table below with its pass rule.
        energy are measured from those two rises on the grid of section 2. The arc is
        ``rising_edge`` and ``non_unate``.
    * - setup and hold
-     - From the old D stored with the clock low, D moves before (``setup_rising``) or after
-       (``hold_rising``) the clock's first rise. Tables are 2 by 2, with the data slew as
-       ``index_1`` and the clock slew as ``index_2``, both 0.06 and 1.5 ns. ``rise_constraint`` is
-       for rising data and ``fall_constraint`` for falling data. The rise must pass the new D with
-       the output's settled delay from the clock in setup, and must leave the old D within half
-       swing in hold.
+     - From the old D stored with the clock high, the clock falls, and D moves before
+       (``setup_rising``) or after (``hold_rising``) its next rise. Tables are 2 by 2, with the data
+       slew as ``index_1`` and the clock slew as ``index_2``, both 0.06 and 1.5 ns.
+       ``rise_constraint`` is for rising data and ``fall_constraint`` for falling data. The rise must
+       pass the new D with the output's settled delay from the clock in setup, and must leave the
+       old D within half swing in hold.
    * - minimum high pulse
-     - D changes while the clock is low from the stored state, then the clock rises and falls
-       after a given width. The output must take the new D with its settled delay from the clock's
-       rise and keep it after the fall. It is written as ``rise_constraint`` of the clock's
-       ``min_pulse_width`` group.
+     - From the stored state the clock falls and D changes while it is low, then the clock rises
+       and falls after a given width. The output must take the new D with its settled delay from
+       the clock's rise and keep it after the fall. It is written as ``rise_constraint`` of the
+       clock's ``min_pulse_width`` group.
    * - minimum low pulse
-     - D changes while the clock is high from the stored state, then the clock falls and rises
-       after a given width. The rise that ends the pulse must pass the new D by the rule of setup.
-       It is written as ``fall_constraint``.
+     - From the stored state the clock rises and D changes while it is high, then the clock falls
+       and rises after a given width. The rise that ends the pulse must pass the new D by the rule
+       of setup. It is written as ``fall_constraint``.
    * - pin energy
      - The clock moves and returns with D held at 0 and at 1, the output equal to D (``when``
        ``!D&!Q`` and ``D&Q``). D moves and returns with the clock low and with it high, the output
@@ -249,8 +259,11 @@ in section 4 measure the figures in the table below with its pass rule.
        does not settle within 10% of its level fails.
 
 Both pulse widths are searched for each D edge at each clock slew, and the greater width is
-written. The datasheet's energy per clock cycle with D held is the clock's ``rise_power`` plus
-``fall_power`` in that state plus its ``rise_capacitance`` times VDD\ :sup:`2`, as for a latch.
+written. A flip-flop's searches bisect a bracket half as wide as a latch's, 1.25 ns plus the
+edges, in 11 steps. The last step at 0.06 ns edges stays under 1.2 ps, and ad_dff_1 keeps within
+its budget of processor time. The datasheet's energy per clock cycle with D held is the clock's
+``rise_power`` plus ``fall_power`` in that state plus its ``rise_capacitance`` times
+VDD\ :sup:`2`, as for a latch.
 
 A kit cell set beside ours may have pins that ours lacks, such as the active-low reset RESET_B of
 sg13g2_dfrbpq_1. Such a pin is tied at its level in the cell's module and is no pin of the
@@ -259,10 +272,9 @@ count the power of that source as they count VDD's.
 
 ad_dff_1 has no layout yet, so its figures so far come from a netlist of its schematic, the
 devices of cells/ad_dff_1.cdl with no wiring, at tt and ss. sg13g2_dfrbpq_1 was run at the stated
-point at tt on its extracted netlist, with RESET_B held high. The two corners of ad_dff_1 took 680 s
-of ngspice processor time on a machine shared with other jobs, over the 8 minutes that the budget
-gives a flip-flop. Three quarters of that time is the searches, whose 24 points of 14 trials each
-are set by the tables and the bisection.
+point at tt on its extracted netlist, with RESET_B held high. The ngspice processor time of the two
+corners of ad_dff_1 is that of the closing run, against the 8 minutes that the budget gives a
+flip-flop. Its searches run 24 points of 13 trials each, set by the tables and the bisection.
 
 7. Runs
 =======
@@ -273,8 +285,8 @@ hold and pulse width searches each take one process per bisection step, which ru
 entry and data edge of that step. A clock gate's four searches share one process per step, since
 each start loads the kit's models, and one more judges the high pulse's falling enable. A
 flip-flop's four searches share one process per step for each D edge, whose deck holds the
-stored value of that edge. A pool of one worker per core runs the processes, each in its own
-folder under build/characterise, which is emptied before the run. An ngspice error, a missing or
-unreadable waveform, or an edge that does not cross a threshold stops the characterisation with
-the cell, arc and grid point named.
+stored value of that edge, and one more for the bracket ends of that edge. A pool of one worker
+per core runs the processes, each in its own folder under build/characterise, which is emptied
+before the run. An ngspice error, a missing or unreadable waveform, or an edge that does not
+cross a threshold stops the characterisation with the cell, arc and grid point named.
 ``make lib`` prints the ngspice processor time that each cell took over all corners.

@@ -11,7 +11,7 @@ from adroit.characterise import CharacteriseError, clockgate, combinational, con
 from adroit.characterise import __main__ as characterise
 from adroit.characterise.cell import CellView, describe
 from adroit.characterise.corners import Corner
-from adroit.characterise.grid import CONSTRAINT_SLEWS, Grid
+from adroit.characterise.grid import CONSTRAINT_SLEWS, Grid, ramp
 from adroit.characterise.constraints import ConstraintError, Search
 from adroit.characterise.power import PinPower
 from adroit.characterise.stimulus import STORE_SLEW
@@ -200,6 +200,17 @@ def test_search_kinds_and_their_edges():
     assert [item.edge for item in clockgate.searches("high", slews)] == ["rise"] * 2
     assert sorted(item.edge for item in clockgate.searches("low", slews)) == ["fall", "fall", "rise", "rise"]
     assert {item.data_slew for item in clockgate.searches("low", slews)} == {STORE_SLEW}
+
+
+@pytest.mark.parametrize("kind", clockgate.KINDS)
+def test_clock_gate_searches_bisect_a_bracket_of_the_span(kind):
+    for item in clockgate.searches(kind, CONSTRAINT_SLEWS):
+        if kind in ("setup", "hold"):
+            edges = ramp(item.data_slew) + ramp(item.clock_slew)
+            expected = (-constraints.SPAN / 2 - edges, constraints.SPAN + edges)
+        else:
+            expected = (0.0, constraints.SPAN + 2 * ramp(item.clock_slew))
+        assert (item.low, item.high) == pytest.approx(expected, rel=0, abs=1e-15)
 
 
 # ------------------------------------------------------------------------------

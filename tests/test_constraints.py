@@ -7,8 +7,10 @@ import shutil
 import pytest
 
 from adroit.characterise import constraints, measure, spice, stimulus
+from adroit.characterise import __main__ as characterise
 from adroit.characterise.cell import CellView
 from adroit.characterise.constraints import ConstraintError, Expected, Search, judge, worst
+from adroit.characterise.grid import CONSTRAINT_SLEWS, ramp
 
 VDD     = 1.2
 START   = 2e-10        # the case data edge starts here, its 50% point is at 0.25 ns
@@ -155,6 +157,17 @@ def test_bisection_ends_on_the_passing_side_within_its_step(monkeypatch):
     found = bisect_with(monkeypatch, 123.4e-12)
     step = 2.5e-9 / 2 ** constraints.STEPS
     assert 123.4e-12 <= found < 123.4e-12 + step
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold", "pulse"])
+def test_latch_searches_bisect_a_bracket_of_the_span(kind):
+    for item in characterise.searches(kind, CONSTRAINT_SLEWS):
+        if kind == "pulse":
+            expected = (0.0, constraints.SPAN + 2 * ramp(item.clock_slew))
+        else:
+            edges = ramp(item.data_slew) + ramp(item.clock_slew)
+            expected = (-constraints.SPAN / 2 - edges, constraints.SPAN + edges)
+        assert (item.low, item.high) == pytest.approx(expected, rel=0, abs=1e-15)
 
 
 def test_bracket_whose_loose_end_fails_is_refused(monkeypatch):

@@ -12,7 +12,8 @@ from adroit.characterise import (CharacteriseError, clocking, combinational, con
                                  power, spice, stimulus)
 from adroit.characterise import __main__ as characterise
 from adroit.characterise.cell import CellView, describe
-from adroit.characterise.constraints import FLIP_FLOP_KINDS, Search, flip_flop_stimulus
+from adroit.characterise.constraints import (FLIP_FLOP_KINDS, FLIP_FLOP_SPAN, FLIP_FLOP_STEPS, Search,
+                                             flip_flop_stimulus)
 from adroit.characterise.corners import Corner
 from adroit.characterise.grid import CONSTRAINT_SLEWS, LEAD, Grid, ramp
 from adroit.characterise.power import PinPower
@@ -29,6 +30,9 @@ FLOP = CellView("made_up_dff", "made_up_dff.spice", ("D", "CLK", "Q", "VDD", "VS
 KIT  = replace(FLOP, name="made_up_kit_dff", ports=("Q", "CLK", "D", "RESET_B", "VDD", "VSS"),
                storage={"net4": "IQM", "net5": "IQ"}, ties={"RESET_B": 1})
 
+READY    = LEAD + ramp(STORE_SLEW) + PHASE    # a trial proper starts here, after CLK's preparing edge
+ROUNDING = 1e-15         # seconds lost in sums of edge times
+
 # .ic lines of the decks that start from D stored at 0 and at 1, by the levels of STORAGE
 STORED = {0: ".ic v(xdut.m)=0 v(xdut.mb)=1.2 v(xdut.s)=1.2 v(xdut.sb)=0",
           1: ".ic v(xdut.m)=1.2 v(xdut.mb)=0 v(xdut.s)=0 v(xdut.sb)=1.2"}
@@ -43,9 +47,19 @@ def half_swing_times(points, vdd=VDD):
     return found
 
 
-def first_move(points):
-    """Start of a source's first edge."""
-    return next(t0 for (t0, v0), (_, v1) in zip(points, points[1:]) if v0 != v1)
+def moves(points):
+    """(start, end) of each of a source's edges, in order."""
+    return [(t0, t1) for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 != v1]
+
+
+def directions(points):
+    """rise or fall for each of a source's edges, in order."""
+    return ["rise" if v1 > v0 else "fall" for (_, v0), (_, v1) in zip(points, points[1:]) if v0 != v1]
+
+
+def first_move(points, after=0.0):
+    """Start of a source's first edge from a time on."""
+    return next(start for start, _ in moves(points) if start >= after - ROUNDING)
 
 
 def trial(kind, edge, value, clock_slew=SLEW):
@@ -67,19 +81,21 @@ def netlist_part(deck):
 # ------------------------------------------------------------------------------
 
 # Each ff_ case is a trial of the tt search of ad_dff_1 on its extracted netlist, started from D
-# stored at 0 by the deck's .ic line, with 1 fF on Q, and thinned to the samples that straight
-# segments need within 3 mV. The end-level cases are the setup capture with Q clipped at a share of
-# the rail, and the hold cases a held Q with one triangular bump added 200 ps after CLK's 50% point.
-# Every edge is 60 ps from 20% to 80%, and each value below is the search's value of that trial.
-SETUP_VALUE  = 62.68310546875e-12      # the setup capture, D rising
-HOLD_VALUE   = -46.74072265625e-12     # the held Q, D rising
-LOW_SHORT    = 168.75e-12              # a low pulse too short for the master to take D
-LOW_WIDE     = 197.0947265625e-12      # a low pulse just wide enough
-HIGH_VALUE   = 148.3154296875e-12      # a high pulse after which Q falls back
-CAPTURED     = 296.273e-12             # CLK to Q of the setup capture as thinned
-LOW_SETTLED  = 270.55e-12              # CLK to Q at the passing end of the low pulse search
-HIGH_SETTLED = 270.50e-12              # and of the high pulse search
-TURNED_BACK  = 273.232e-12             # CLK to Q of the high pulse case as thinned
+# stored at 0 by the deck's .ic line and CLK's preparing edge, with 1 fF on Q, and thinned to the
+# samples that straight segments need within 3 mV. The end-level cases are the setup capture with Q
+# clipped at a share of the rail, and the hold cases the held Q with a triangle of 100 ps base
+# peaking at a share of the rail 200 ps after the judged CLK rise's 50% point. Every edge is 60 ps
+# from 20% to 80%, and each value below is the search's value of that trial. tests/cases/ff_cases.py
+# records the cases and prints these values.
+SETUP_VALUE  = 68.115234375e-12        # the setup capture, D rising, the search's passing end
+HOLD_VALUE   = -50.74462890625e-12     # the held Q, D rising, the search's passing end
+LOW_SHORT    = 181.25e-12              # a low pulse too short for the master to take D
+LOW_WIDE     = 195.41015625e-12        # a low pulse just wide enough
+HIGH_VALUE   = 147.9736328125e-12      # a high pulse after which Q falls back
+CAPTURED     = 296.804e-12             # CLK to Q of the setup capture as thinned
+LOW_SETTLED  = 270.500e-12             # CLK to Q at the passing end of the low pulse search
+HIGH_SETTLED = 270.532e-12             # and of the high pulse search
+TURNED_BACK  = 273.464e-12             # CLK to Q of the high pulse case as thinned
 
 
 def judged(cases, monkeypatch, tmp_path, name, kind, edge, value, settled=None):
@@ -182,8 +198,8 @@ def test_trial_output_without_q_fails(cases, monkeypatch, tmp_path):
 # ------------------------------------------------------------------------------
 
 KINDS_AND_EDGES = [(kind, edge) for kind in FLIP_FLOP_KINDS for edge in ("rise", "fall")]
-CONSTRAINED     = {"setup": 1, "hold": 1, "high": 2, "low": 2}   # CLK's half-swing points in a trial
-ROUNDING        = 1e-15         # seconds lost in sums of edge times
+PREPARING       = {"setup": "fall", "hold": "fall", "high": "fall", "low": "rise"}
+CONSTRAINED     = {"setup": ["rise"], "hold": ["rise"], "high": ["rise", "fall"], "low": ["fall", "rise"]}
 
 
 @pytest.mark.parametrize("kind, edge", KINDS_AND_EDGES)
@@ -196,28 +212,34 @@ def test_every_trial_starts_from_the_old_d_that_the_decks_ic_line_stores(kind, e
                                    stimulus.stored_state(FLOP, old, VDD))
     assert netlist_part(deck).count(STORED[old]) == 1 and "uic" not in deck
 
-    # no CLK edge before the constrained one
+    # CLK starts in the other phase and makes one edge into the phase before the constrained edges
     points, stop, (expected,) = flip_flop_stimulus(FLOP, search, value, VDD)
-    assert points["CLK"][0] == (0.0, VDD if kind == "low" else 0.0)
-    assert len(half_swing_times(points["CLK"])) == CONSTRAINED[kind]
+    assert points["CLK"][0] == (0.0, 0.0 if kind == "low" else VDD)
+    assert directions(points["CLK"]) == [PREPARING[kind]] + CONSTRAINED[kind]
+    assert len(half_swing_times(points["CLK"])) == 1 + len(CONSTRAINED[kind])
+    (start, end), *constrained = moves(points["CLK"])
+    assert (start, end) == pytest.approx((LEAD, LEAD + ramp(STORE_SLEW)), abs=ROUNDING)
+
+    # no other source moves before the trial proper
     assert points["D"][0] == (0.0, old * VDD)
-    assert min(first_move(points["D"]), first_move(points["CLK"])) >= LEAD - ROUNDING
+    assert min(start for start, _ in constrained + moves(points["D"])) >= READY - ROUNDING
 
     # Q watched from the start, or from a pulse's first edge
-    assert expected.start == (0.0 if kind in ("setup", "hold") else first_move(points["CLK"]))
+    assert expected.start == (0.0 if kind in ("setup", "hold") else first_move(points["CLK"], READY))
     assert expected.end == stop
     assert stop >= max(time for time, _ in points["CLK"] + points["D"]) + 1e-9
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 @pytest.mark.parametrize("kind, ahead", [("setup", 70e-12), ("setup", -40e-12), ("hold", 70e-12), ("hold", -40e-12)])
-def test_setup_and_hold_move_d_about_the_first_rise(kind, ahead, edge):
+def test_setup_and_hold_move_d_about_the_rise_after_the_preparing_fall(kind, ahead, edge):
     search, value = trial(kind, edge, ahead)
     points, _, (expected,) = flip_flop_stimulus(FLOP, search, value, VDD)
-    (rise,) = half_swing_times(points["CLK"])
+    fall, rise = half_swing_times(points["CLK"])
     (moved,) = half_swing_times(points["D"])
     assert rise - moved == pytest.approx(ahead if kind == "setup" else -ahead, abs=1e-15)
-    assert points["CLK"][1][0] >= LEAD - ROUNDING
+    assert fall == pytest.approx(LEAD + ramp(STORE_SLEW) / 2, abs=ROUNDING)
+    assert min(first_move(points["D"]), first_move(points["CLK"], fall)) >= READY - ROUNDING
     new = 1 - old_level(edge)
     if kind == "setup":
         assert (expected.final, expected.moves, expected.trigger, expected.edge) == (new, True, "v(clk)", "rise")
@@ -229,9 +251,10 @@ def test_setup_and_hold_move_d_about_the_first_rise(kind, ahead, edge):
 def test_low_pulse_follows_a_d_change_while_clk_is_high(edge):
     search, value = trial("low", edge, 120e-12)
     points, _, (expected,) = flip_flop_stimulus(FLOP, search, value, VDD)
-    fall, rise = half_swing_times(points["CLK"])
+    _, fall, rise = half_swing_times(points["CLK"])
     assert rise - fall == pytest.approx(120e-12, abs=1e-15)
-    assert points["D"][-1][0] + PHASE <= first_move(points["CLK"])
+    assert first_move(points["D"]) >= READY - ROUNDING
+    assert points["D"][-1][0] + PHASE <= first_move(points["CLK"], READY) + ROUNDING
     assert (expected.final, expected.moves, expected.edge) == (1 - old_level(edge), True, "rise")
     assert expected.start == pytest.approx(fall - ramp(SLEW) / 2)
 
@@ -240,9 +263,9 @@ def test_low_pulse_follows_a_d_change_while_clk_is_high(edge):
 def test_high_pulse_follows_a_d_change_while_clk_is_low(edge):
     search, value = trial("high", edge, 120e-12)
     points, stop, (expected,) = flip_flop_stimulus(FLOP, search, value, VDD)
-    rise, fall = half_swing_times(points["CLK"])
+    _, rise, fall = half_swing_times(points["CLK"])
     assert fall - rise == pytest.approx(120e-12, abs=1e-15)
-    assert first_move(points["D"]) >= LEAD
+    assert first_move(points["D"]) >= READY - ROUNDING
     assert points["D"][-1][0] + PHASE <= rise - ramp(SLEW) / 2 + ROUNDING
     assert (expected.final, expected.moves) == (1 - old_level(edge), True)
     assert expected.start == pytest.approx(rise - ramp(SLEW) / 2)
@@ -252,7 +275,7 @@ def test_high_pulse_follows_a_d_change_while_clk_is_low(edge):
 def test_pulse_under_a_whole_edge_is_a_clipped_triangle_past_half_swing():
     search, value = trial("high", "rise", 30e-12)
     points, _, _ = flip_flop_stimulus(FLOP, search, value, VDD)
-    peak = max(volts for time, volts in points["CLK"])
+    peak = max(volts for time, volts in points["CLK"] if time >= READY)
     assert VDD / 2 < peak < VDD
     assert half_swing_times(points["CLK"])[-1] - half_swing_times(points["CLK"])[-2] == pytest.approx(30e-12)
 
@@ -276,6 +299,19 @@ def test_search_kinds_and_their_edges():
         assert {item.data_slew for item in found} == {STORE_SLEW} and {item.low for item in found} == {0.0}
 
 
+@pytest.mark.parametrize("kind", FLIP_FLOP_KINDS)
+def test_flip_flop_searches_bisect_a_bracket_of_the_flip_flop_span(kind):
+    assert FLIP_FLOP_SPAN == pytest.approx(constraints.SPAN / 2, rel=1e-12, abs=0)
+    for item in constraints.flip_flop_searches(kind, CONSTRAINT_SLEWS):
+        if kind in ("setup", "hold"):
+            edges = ramp(item.data_slew) + ramp(item.clock_slew)
+            assert (item.low, item.high) == pytest.approx((-FLIP_FLOP_SPAN / 2 - edges, FLIP_FLOP_SPAN + edges),
+                                                          rel=0, abs=ROUNDING)
+        else:
+            assert (item.low, item.high) == pytest.approx((0.0, FLIP_FLOP_SPAN + 2 * ramp(item.clock_slew)),
+                                                          rel=0, abs=ROUNDING)
+
+
 def test_search_bisects_every_kind_in_one_process_per_step_and_per_d_edge(monkeypatch):
     calls = []
 
@@ -287,13 +323,13 @@ def test_search_bisects_every_kind_in_one_process_per_step_and_per_d_edge(monkey
     found = constraints.flip_flop_search(FLOP, CORNER, 1e-15, CONSTRAINT_SLEWS, "unused")
     assert sorted({item.kind for item in found}) == sorted(FLIP_FLOP_KINDS) and len(found) == 24
     for item, value in found.items():
-        assert 123.4e-12 <= value < 123.4e-12 + (item.high - item.low) / 2 ** constraints.STEPS
-    assert len(calls) == 2 * (1 + constraints.STEPS) and {made for _, made, _, _, _ in calls} == {flip_flop_stimulus}
+        assert 123.4e-12 <= value < 123.4e-12 + (item.high - item.low) / 2 ** FLIP_FLOP_STEPS
+    assert len(calls) == 2 * (1 + FLIP_FLOP_STEPS) and {made for _, made, _, _, _ in calls} == {flip_flop_stimulus}
     for folder, _, initial, edges, kinds in calls:
         (edge,) = edges
         assert folder.parent == Path("unused", edge) and kinds == set(FLIP_FLOP_KINDS)
         assert initial == (STORED[old_level(edge)],)
-    assert sum(edges == {"rise"} for _, _, _, edges, _ in calls) == 1 + constraints.STEPS
+    assert sum(edges == {"rise"} for _, _, _, edges, _ in calls) == 1 + FLIP_FLOP_STEPS
 
 
 def test_stored_state_holds_every_storage_net_at_its_level_for_either_d():

@@ -9,7 +9,7 @@ import pytest
 
 from adroit.characterise import constraints
 from adroit.characterise.cell import describe
-from adroit.characterise.constraints import flip_flop_stimulus
+from adroit.characterise.constraints import FLIP_FLOP_KINDS, FLIP_FLOP_STEPS, flip_flop_stimulus
 from adroit.characterise.corners import Corner
 from adroit.characterise.grid import CONSTRAINT_SLEWS, LOADS
 from adroit.characterise.stimulus import stored_state
@@ -58,8 +58,8 @@ def deck(netlist, points, kind):
     """One transient for each point: a setup offset of D before CLK, or a CLK low pulse width.
 
     CLK's first rise stores D at 0, where the characteriser's trials start from the .ic line of
-    stored_state instead, so the sweep also checks that start. Q's delay runs from CLK's second
-    rise, which is the judged rise in both kinds, to Q's first rise."""
+    stored_state and one preparing CLK edge instead, so the sweep also checks that start. Q's delay
+    runs from CLK's second rise, which is the judged rise in both kinds, to Q's first rise."""
     stored = [(0, 0)] + ramp_points(STORE + RAMP / 2, 0, 1)
     runs = []
     for index, value in enumerate(points):
@@ -114,13 +114,20 @@ def flop(tmp_path_factory):
     return folder, netlist, cell
 
 
+@pytest.mark.parametrize("kind", FLIP_FLOP_KINDS)
+def test_last_step_of_a_search_at_these_edges_is_within_the_resolution(kind):
+    found = [item for item in constraints.flip_flop_searches(kind, CONSTRAINT_SLEWS)
+             if (item.data_slew, item.clock_slew) == (SLEW, SLEW)]
+    assert len(found) == 2 and all((item.high - item.low) / 2 ** FLIP_FLOP_STEPS < RESOLUTION for item in found)
+
+
 @pytest.mark.parametrize("kind, wide", [("setup", 0.7e-9), ("low", 1.0e-9)])
 def test_rising_d_agrees_with_a_5_ps_sweep(flop, kind, wide):
     folder, netlist, cell = flop
     item = next(item for item in constraints.flip_flop_searches(kind, CONSTRAINT_SLEWS)
                 if (item.edge, item.clock_slew) == ("rise", SLEW))
     stated = constraints.search(cell, CORNER, LOADS[0], [item], folder / f"{kind}_search", flip_flop_stimulus,
-                                stored_state(cell, 0, CORNER.vdd))[item]
+                                stored_state(cell, 0, CORNER.vdd), FLIP_FLOP_STEPS)[item]
 
     count = round(REACH / STEP)
     first = round(stated / STEP) * STEP - count * STEP
