@@ -79,15 +79,15 @@ its latch's D time the chains at tt.
 
 The core starts at (4.80, 6.72) um, a whole number of sites and rows from the die's origin, so
 that every track of every row lies on the router's grid. It is 106 sites wide and 14 rows high.
-The cells fill 66.2% of it and the placer spreads them at a density of 0.76. The gaps of
+The cells fill 67.6% of it and the placer spreads them at a density of 0.76. The gaps of
 ad_fill_1 between them are where the router runs a Metal1 wire along a row, because the pins and
 rail straps of ad_inv_1 cover every Metal1 track inside that cell.
 
 3. Results
 ==========
 
-The figures below come from ``make block`` in a run of .ci/run on a fresh clone of 5358b50, with
-the clock gate in the block, on 8 cores, with adroit/block.py reading its 6_final.def. In trial runs before the latches joined, the flow wrote the same DEF with 1, 2 and 8
+The figures below come from ``make block`` in a run of .ci/run on a fresh clone of 3c88bb0, with
+the flip-flop in the block, on 8 cores, with adroit/block.py reading its 6_final.def. In trial runs before the latches joined, the flow wrote the same DEF with 1, 2 and 8
 threads.
 
 The table below gives the instances.
@@ -108,15 +108,18 @@ The table below gives the instances.
    * - ad_icg_1
      - 1
      - 24.19
+   * - ad_dff_1
+     - 1
+     - 32.26
    * - ad_tap
      - 16
      - 51.61
    * - ad_fill_1
-     - 501
-     - 808.01
+     - 481
+     - 775.76
 
 The table below gives the areas. The utilisation counts every instance but the fillers.
-OpenROAD's ``report_design_area`` in the same run gave 1585 um2 and 66%.
+OpenROAD's ``report_design_area`` in the same run gave 1618 um2 and 68%.
 
 .. list-table::
    :header-rows: 1
@@ -129,9 +132,9 @@ OpenROAD's ``report_design_area`` in the same run gave 1585 um2 and 66%.
    * - core
      - 50.88 by 47.04 um, 2393.40 um2
    * - cells but fillers
-     - 1585.38 um2
+     - 1617.64 um2
    * - utilisation
-     - 66.2%
+     - 67.6%
 
 The table below counts the Metal1 wires along a row by the cell's own track number, so that
 track 1 is beside VSS and track 7 beside VDD in rows of either orientation. ``make block`` fails
@@ -145,34 +148,35 @@ is such a listed miss, row library:block:inv_chain:track_7.
    * - Metal1 track
      - Wires
    * - 1
-     - 2
+     - 1
    * - 2 to 7
      - 0
 
 The detailed router ended with no violation, and the flow's antenna check found none. The worst
 slack of the chains, each from its input to its latch's D under a path delay of 10 ns, is
-7.57 ns. The block step took 54.0 s of wall time, 50.6 s of user time and 11.7 s of system time.
+7.57 ns. The block step took 60.2 s of wall time, 57.5 s of user time and 12.3 s of system time.
 
 4. Sign-off
 ===========
 
 signoff's routed check reads the block's database and GDS. In ``signoff run
-signoff/adroit.toml`` it passed all seven of its items. The GDS holds ad_inv_1, ad_dlhq_1,
-ad_icg_1, ad_tap and ad_fill_1 as now drawn, the kit's KLayout deck with its latch-up rules found
-no violation, and the 668 transistors of the extracted layout match the netlist. The check does not judge the
+signoff/adroit.toml`` it passed all eight of its items. The GDS holds ad_inv_1, ad_dlhq_1,
+ad_icg_1, ad_dff_1, ad_tap and ad_fill_1 as now drawn, the kit's KLayout deck with its latch-up
+rules found no violation, and the 696 transistors of the extracted layout match the netlist. The check does not judge the
 block's timing, antennas or density.
 
 5. Limits
 =========
 
-The block routes only a few Metal1 wires. Two lie on track 1 and none on track 7, so the block
+The block routes only a few Metal1 wires. One lies on track 1 and none on track 7, so the block
 shows that a wire on track 1 keeps its spacing to a 0.27 um followpin, and says nothing of track
 7 beside VDD. With the latch as now drawn, trial runs at densities from 0.58 to 0.80, and with
 three global routing layer settings that discourage Metal3 and Metal5, never put wires on both
 tracks. With the clock gate added, runs at 0.60 to 0.80 put wires on track 1 only at 0.76 and
-0.80, and on track 7 at none (case K3 of doc/design_review.rst). The router reaches pins through Metal2 and Metal3 and uses Metal1 only for a few short
+0.80, and on track 7 at none (case K3 of doc/design_review.rst). With the flip-flop added, trial
+runs at 0.70, 0.76 and 0.80 put a wire on track 1 only at 0.76. The router reaches pins through Metal2 and Metal3 and uses Metal1 only for a few short
 runs in the gaps of ad_fill_1. The demonstrator, with its wider cells, is the fuller test.
 
 The SDC declares no clock on gate, since the flow builds no clock tree before ad_buf_2. The
-latches' setup and hold, the clock gate's setup and hold, and the paths from their outputs, are
-not timed.
+latches' setup and hold, the clock gate's and the flip-flop's setup and hold, and the paths from
+their outputs, are not timed.

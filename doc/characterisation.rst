@@ -270,11 +270,11 @@ sg13g2_dfrbpq_1. Such a pin is tied at its level in the cell's module and is no 
 characterised view. Every deck holds it with a DC source at that level, and the energy and leakage
 count the power of that source as they count VDD's.
 
-ad_dff_1 has no layout yet, so its figures so far come from a netlist of its schematic, the
-devices of cells/ad_dff_1.cdl with no wiring, at tt and ss. sg13g2_dfrbpq_1 was run at the stated
-point at tt on its extracted netlist, with RESET_B held high. The ngspice processor time of the two
-corners of ad_dff_1 is that of the closing run, against the 8 minutes that the budget gives a
-flip-flop. Its searches run 24 points of 13 trials each, set by the tables and the bisection.
+ad_dff_1 is characterised on its extracted netlist at tt and ss, and sg13g2_dfrbpq_1 at the stated
+point at tt on its own, with RESET_B held high. In the run of .ci/run on a fresh clone of 3c88bb0,
+on 8 cores, ad_dff_1 took 413.3 s of ngspice processor time at both corners together, against the
+8 minutes that the budget gives a flip-flop, and sg13g2_dfrbpq_1 took 77.6 s. Its searches run 24
+points of 13 trials each, set by the tables and the bisection.
 
 7. Runs
 =======

@@ -10,7 +10,7 @@ This is the project's own table of the faults found in the plan before design wo
 those that the project's tests found in its own code since. It follows findings R1 to R9 of Design
 review of the adroit-clock architecture, the three cases S1 to S3 of a second review of the plan,
 the cases C1 to C4 of the characteriser, the cases B1 and B2 of the first routed block, the
-cases L1 to L4 of the latch, the cases K1 to K4 of the clock gate and the cases D1 to D3 of the
+cases L1 to L4 of the latch, the cases K1 to K4 of the clock gate and the cases D1 to D4 of the
 ungated flip-flop. Each row gives the failing
 case, its severity, the fix, and the test or run that covers it, with whether that test or run
 exists now.
@@ -367,9 +367,9 @@ section 1.
 7. Findings while building the ungated flip-flop
 ===============================================
 
-The flip-flop's characterisation budget, its kit neighbour and its datasheet's aims found the
-cases below. D2 and D3 were fixed in the same issue, and D1 stays open. The table gives them in
-the form of section 1.
+The flip-flop's characterisation budget, its setup sweep, its kit neighbour and its datasheet's
+aims found the cases below. D2 to D4 were fixed in the same issue, and D1 stays open. The table
+gives them in the form of section 1.
 
 .. list-table::
    :header-rows: 1
@@ -400,11 +400,12 @@ the form of section 1.
        settling windows at a largest step of 10 ps.
      - medium, as CI on two cores would lose its margin as the flip-flops join
      - The trials and the CLK to Q runs start from the stored state that a ``.ic`` line sets on the
-       storage nets, and the sequential runs take a largest step of 20 ps, which moved the Liberty
-       of the latch and the clock gate by under 2%. In a run of every cell with six workers,
-       ad_dff_1 took 405 s.
+       storage nets, with CLK making one edge before a trial (case D4). A flip-flop search bisects a
+       bracket half as wide as the latch's in 11 steps, and the sequential runs take a largest step
+       of 20 ps, which moved the Liberty of the latch and the clock gate by under 2%. In the run of
+       .ci/run on a fresh clone of 3c88bb0, ad_dff_1 took 413.3 s.
      - the processor time that ``make lib`` prints for each cell, and tests/test_flip_flop.py for
-       the stored state
+       the stored state, the bracket and the step count
      - exists
    * - D3
      - sg13g2_dfrbpq_1 has a fourth pin, RESET_B, which the characteriser could not drive, so the
@@ -413,6 +414,18 @@ the form of section 1.
      - A cell module names the kit cell's tied pins in PEER_TIES. Each is held by a DC source in
        every deck and billed in the leakage power, and it is no pin of the characterised view.
      - tests/test_flip_flop.py
+     - exists
+   * - D4
+     - With the trials started from ``.ic`` alone, the setup of ad_dff_1 read 4 ps to 9 ps short, on
+       the unsafe side. The inner nodes of the clocked stacks, such as A3 of the slave and B2 of the
+       master, sat at their leakage levels instead of the charge that a real CLK edge leaves, and
+       the slave pulled S down faster.
+     - high, as timing analysis would pass a D that the cell misses
+     - Each trial starts with CLK in the other phase under the ``.ic`` line and makes one CLK edge
+       into the phase before the constrained edge. The setup found at tt then lies within one
+       bisection step below the first passing point of a 5 ps sweep whose deck stores D with a
+       whole CLK rise.
+     - tests/test_flip_flop_sweep.py, on the schematic at tt for setup and the low pulse
      - exists
 
 8. Status words
