@@ -18,6 +18,7 @@ from adroit.characterise.corners import Corner
 from adroit.characterise.grid import CONSTRAINT_SLEWS, LEAD, Grid, ramp
 from adroit.characterise.power import PinPower
 from adroit.characterise.stimulus import PHASE, STORE_SLEW
+from test_clock_gate import BUMP, ramp_at
 
 VDD     = 1.2
 SLEW    = 60e-12        # every edge of the recorded cases, 20% to 80%
@@ -563,19 +564,6 @@ def test_flip_flops_are_logic_cells(monkeypatch):
 # ------------------------------------------------------------------------------
 # CLK to Q reads each edge from its own window
 # ------------------------------------------------------------------------------
-
-BUMP = 80e-12          # currents flow this long about an edge's 50% point, clear of every window's ends
-
-
-def ramp_at(time, edges, level):
-    """The level of straight ramps (50% point, duration, new level) at a time, from a first level."""
-    for middle, duration, new in edges:
-        if time >= middle + duration / 2:
-            level = new
-        elif time > middle - duration / 2:
-            return level + (new - level) * (time - middle + duration / 2) / duration
-    return level
-
 
 def clock_waves(delay_rise, delay_fall):
     """A run of the flip-flop's CLK to Q schedule, from Q stored at 0, in which Q follows the two CLK rises.
