@@ -55,7 +55,31 @@ def figures(library, name):
             rows.append((f"internal energy, {related} to {output} rise plus fall", "fJ", total * 1e3))
     rows += sequential_figures(library, cell)
     rows.append(("leakage, mean of input states", "pW", float(cell.get("cell_leakage_power"))))
+    rows += state_leakage(cell)
     return rows, at
+
+
+def state_leakage(cell):
+    """Leakage of a combinational cell in each input state, in the Liberty's order.
+
+    A sequential cell's states also hold its stored levels, so its datasheet gives the mean alone."""
+    if cell.all("latch") or cell.all("ff") or "clock_gating_integrated_cell" in cell.attributes:
+        return []
+    inputs = [pin.arguments[0] for pin in cell.all("pin") if pin.get("direction") == "input"]
+    rows = []
+    for power in cell.all("leakage_power"):
+        levels = {}
+        for term in (power.get("when") or "").split("&"):
+            name = term.lstrip("!")
+            levels[name] = "0" if term.startswith("!") else "1"
+        if sorted(levels) != sorted(inputs):
+            raise CharacteriseError(f"{cell.arguments[0]}: leakage when {power.get('when')!r} does not name "
+                                    f"each input once")
+        state = " ".join(f"{name}={levels[name]}" for name in inputs)
+        rows.append((f"leakage, {state}", "pW", float(power.get("value"))))
+    if len(rows) != 2 ** len(inputs):
+        raise CharacteriseError(f"{cell.arguments[0]}: {len(rows)} leakage states for {len(inputs)} inputs")
+    return rows
 
 
 def sequential_figures(library, cell):

@@ -91,3 +91,51 @@ def test_datasheet_delays_are_the_stated_point_of_the_typical_tables(root):
 def test_datasheet_without_the_peer_library_fails(root, tmp_path, capsys):
     assert datasheet.main(["--out", str(tmp_path), "--peers", str(tmp_path / "absent")]) == 1
     assert "peers_tt_1p20V_25C.lib is missing" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Leakage by input state
+# ------------------------------------------------------------------------------
+
+def leakage_cell(states):
+    """A two-input cell's Liberty group holding leakage_power groups of the given (when, value) pairs."""
+    groups = "\n".join(f'    leakage_power () {{\n      value : {value};\n      when : "{when}";\n    }}'
+                       for when, value in states)
+    text = ('library (made_up) {\n  cell (made_up_and2) {\n    area : 1;\n' + groups +
+            '\n    pin (A) {\n      direction : "input";\n    }\n    pin (B) {\n      direction : "input";\n    }\n'
+            '    pin (X) {\n      direction : "output";\n      function : "(A&B)";\n    }\n  }\n}\n')
+    return liberty.parse(text).named("cell", "made_up_and2")
+
+
+FOUR_STATES = [("!A&!B", 11.0), ("!A&B", 22.0), ("A&!B", 33.0), ("A&B", 44.0)]
+
+
+def test_leakage_rows_follow_their_own_state():
+    rows = datasheet.state_leakage(leakage_cell(FOUR_STATES))
+    assert rows == [("leakage, A=0 B=0", "pW", 11.0), ("leakage, A=0 B=1", "pW", 22.0),
+                    ("leakage, A=1 B=0", "pW", 33.0), ("leakage, A=1 B=1", "pW", 44.0)]
+
+
+def test_leakage_rows_of_states_given_in_reverse_keep_their_values():
+    rows = datasheet.state_leakage(leakage_cell(list(reversed(FOUR_STATES))))
+    assert dict((label, value) for label, _, value in rows) == {
+        "leakage, A=0 B=0": 11.0, "leakage, A=0 B=1": 22.0, "leakage, A=1 B=0": 33.0, "leakage, A=1 B=1": 44.0}
+
+
+@pytest.mark.parametrize("states", [FOUR_STATES[:3], FOUR_STATES[:3] + [("A", 44.0)],
+                                    FOUR_STATES[:3] + [("A&C", 44.0)], FOUR_STATES[:3] + [("", 44.0)]],
+                         ids=["a state missing", "an input missing", "an unknown pin", "no condition"])
+def test_leakage_rows_of_a_garbled_cell_fail(states):
+    with pytest.raises(datasheet.CharacteriseError):
+        datasheet.state_leakage(leakage_cell(states))
+
+
+def test_datasheet_gives_the_leakage_of_each_state_beside_the_kit(root):
+    text = (root / "doc/datasheet/ad_inv_1.md").read_text()
+    cell = liberty.read(TYPICAL).named("cell", "ad_inv_1")
+    values = {power.get("when"): float(power.get("value")) for power in cell.all("leakage_power")}
+    assert values["!A"] != pytest.approx(values["A"], rel=0.1)
+    for when, label in (("!A", "A=0"), ("A", "A=1")):
+        row = re.search(rf"^\| leakage, {label} \| pW \| (\S+) \| \S+ \| (\S+) \|", text, re.M)
+        assert row, f"no leakage row for {label}"
+        assert float(row.group(1)) == pytest.approx(values[when], rel=1e-3)

@@ -37,6 +37,8 @@ The kit cell sg13g2_inv_1 was characterised by the same code on its own extracte
 | slew, A to Y falling | ps | 36.35 | 56.12 | 42.74 | 0.85 |
 | internal energy, A to Y rise plus fall | fJ | 3.844 | 3.303 | 3.456 | 1.11 |
 | leakage, mean of input states | pW | 69.17 | 360.7 | 58 | 1.19 |
+| leakage, A=0 | pW | 46.21 | 171.4 | 37.48 | 1.23 |
+| leakage, A=1 | pW | 92.12 | 549.9 | 78.51 | 1.17 |
 
 ## 4. Source
 
