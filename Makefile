@@ -78,6 +78,7 @@ update: views lib
 	$(PYTHON) -m adroit.flow --out flow
 	$(PYTHON) -m adroit.glitch --deck benches/icg_glitch.sp
 	$(PYTHON) -m adroit.powerup --deck benches/power_up.sp
+	$(PYTHON) -m adroit.lector --deck benches/lector_leakage.sp
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

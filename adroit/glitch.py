@@ -368,8 +368,10 @@ def environment(name):
     return value
 
 
-def bench_main(bench, module, description, deck, waveform, figures, expected=None, argv=None):
-    """The command of a bench: write its deck with --deck, or read a run in $SIGNOFF_DIR and print its figures."""
+def bench_main(bench, module, description, deck, output, figures, expected=None, argv=None,
+               reader=spice.read_waveforms):
+    """The command of a bench: write its deck with --deck, or read a run's output file in $SIGNOFF_DIR
+    with reader and print its figures."""
     parser = argparse.ArgumentParser(prog=f"python3 -m {module}", description=description)
     parser.add_argument("--deck", type=Path, help="write the bench's deck here instead")
     args = parser.parse_args(argv)
@@ -382,9 +384,9 @@ def bench_main(bench, module, description, deck, waveform, figures, expected=Non
             vdd = float(environment("SIGNOFF_VDD"))
         except ValueError:
             raise GlitchError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a number") from None
-        waves = spice.read_waveforms(folder / waveform)
+        results = reader(folder / output)
         check_ports(folder / "cells.spice", expected=expected)
-        found, notes = figures(waves, vdd)
+        found, notes = figures(results, vdd)
     except CharacteriseError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
