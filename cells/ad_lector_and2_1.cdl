@@ -6,8 +6,8 @@
 *.PININFO A:I B:I X:O VDD:B VSS:B
 
 * pull-up
-MP0 PU A VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
-MP1 PU B VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
+MP0 PU A VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+MP1 PU B VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 
 * leakage-control transistors, each gated by the other's inner node
 MP2 XB PD PU VDD sg13_lv_pmos w=1.3u l=0.13u ng=1 m=1
