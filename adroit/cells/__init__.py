@@ -2,15 +2,16 @@
 # __init__.py    the library's cells in build order
 # ------------------------------------------------------------------------------
 
-from adroit.cells import ad_dff_1, ad_dlhq_1, ad_fill_1, ad_icg_1, ad_inv_1, ad_tap
+from adroit.cells import ad_dff_1, ad_dlhq_1, ad_fill_1, ad_icg_1, ad_inv_1, ad_lector_and2_1, ad_tap
 
 CELLS = {
-    "ad_inv_1":  ad_inv_1,
-    "ad_tap":    ad_tap,
-    "ad_fill_1": ad_fill_1,
-    "ad_dlhq_1": ad_dlhq_1,
-    "ad_icg_1":  ad_icg_1,
-    "ad_dff_1":  ad_dff_1,
+    "ad_inv_1":         ad_inv_1,
+    "ad_tap":           ad_tap,
+    "ad_fill_1":        ad_fill_1,
+    "ad_dlhq_1":        ad_dlhq_1,
+    "ad_icg_1":         ad_icg_1,
+    "ad_lector_and2_1": ad_lector_and2_1,
+    "ad_dff_1":         ad_dff_1,
 }
 
 
