@@ -28,7 +28,7 @@ AIMS      = [("area", "um2", 11.3, None),
 # pad and takes its own pad there. XB reaches the output gate in two lanes, one from
 # each drain, beside the PD pad.
 
-N_LOGIC,   P_LOGIC   = 500, 840     # MN0 and MN1, MP0 and MP1
+N_LOGIC,   P_LOGIC   = 500, 500     # MN0 and MN1, MP0 and MP1
 N_CONTROL, P_CONTROL = 900, 1300    # MN2 and MP2, as wide as the bands
 N_OUTPUT,  P_OUTPUT  = 600, 800
 
