@@ -6,8 +6,8 @@
 inv_chain
 =========
 
-inv_chain is the first block placed and routed on adroit_site. It holds ad_inv_1, ad_dlhq_1,
-ad_icg_1, ad_tap and ad_fill_1, and shows that the site, rows, taps, tracks and power grid of the row
+inv_chain is the first block placed and routed on adroit_site. It holds every row cell of the
+library, and shows that the site, rows, taps, tracks and power grid of the row
 template serve OpenROAD-flow-scripts before any flip-flop is drawn. ``make block`` runs it into
 build/block, and signoff's routed check judges its 6_final.odb and 6_final.gds.
 
@@ -73,13 +73,14 @@ The design is three chains of 100 ad_inv_1, each ending in an ad_dlhq_1, written
 adroit/flow.py to flow/designs/inv_chain/inv_chain.v and given to the flow as its synthesised
 netlist. Chain n runs from input an through its latch to output yn, and the input gate drives the
 GATE of all three latches. One ad_icg_1 takes y0 on its GATE and gate on its CLK, and drives the
-output gclk. One ad_dff_1 on gclk takes y2 and drives the output q0. signoff's routed check needs every row cell placed in the block, so each new cell
+output gclk. One ad_lector_and2_1 takes y0 and y2 and drives the output x0. One ad_dff_1 on gclk
+takes y2 and drives the output q0. signoff's routed check needs every row cell placed in the block, so each new cell
 joins it. A virtual clock of 10 ns and a path delay of 10 ns from each input to
 its latch's D time the chains at tt.
 
 The core starts at (4.80, 6.72) um, a whole number of sites and rows from the die's origin, so
 that every track of every row lies on the router's grid. It is 106 sites wide and 14 rows high.
-The cells fill 67.6% of it and the placer spreads them at a density of 0.76. The gaps of
+The cells fill 68.1% of it and the placer spreads them at a density of 0.70. The gaps of
 ad_fill_1 between them are where the router runs a Metal1 wire along a row, because the pins and
 rail straps of ad_inv_1 cover every Metal1 track inside that cell.
 
@@ -138,8 +139,7 @@ OpenROAD's ``report_design_area`` in the same run gave 1618 um2 and 68%.
 
 The table below counts the Metal1 wires along a row by the cell's own track number, so that
 track 1 is beside VSS and track 7 beside VDD in rows of either orientation. ``make block`` fails
-if track 1 or track 7 carries no wire, unless a row of signoff/pending names that track. Track 7
-is such a listed miss, row library:block:inv_chain:track_7.
+if track 1 or track 7 carries no wire, unless a row of signoff/pending names that track.
 
 .. list-table::
    :header-rows: 1
@@ -161,21 +161,23 @@ slack of the chains, each from its input to its latch's D under a path delay of 
 
 signoff's routed check reads the block's database and GDS. In ``signoff run
 signoff/adroit.toml`` it passed all eight of its items. The GDS holds ad_inv_1, ad_dlhq_1,
-ad_icg_1, ad_dff_1, ad_tap and ad_fill_1 as now drawn, the kit's KLayout deck with its latch-up
+ad_icg_1, ad_lector_and2_1, ad_dff_1, ad_tap and ad_fill_1 as now drawn, the kit's KLayout deck with its latch-up
 rules found no violation, and the 696 transistors of the extracted layout match the netlist. The check does not judge the
 block's timing, antennas or density.
 
 5. Limits
 =========
 
-The block routes only a few Metal1 wires. One lies on track 1 and none on track 7, so the block
-shows that a wire on track 1 keeps its spacing to a 0.27 um followpin, and says nothing of track
-7 beside VDD. With the latch as now drawn, trial runs at densities from 0.58 to 0.80, and with
-three global routing layer settings that discourage Metal3 and Metal5, never put wires on both
-tracks. With the clock gate added, runs at 0.60 to 0.80 put wires on track 1 only at 0.76 and
-0.80, and on track 7 at none (case K3 of doc/design_review.rst). With the flip-flop added, trial
-runs at 0.70, 0.76 and 0.80 put a wire on track 1 only at 0.76. The router reaches pins through Metal2 and Metal3 and uses Metal1 only for a few short
-runs in the gaps of ad_fill_1. The demonstrator, with its wider cells, is the fuller test.
+The block routes only a few Metal1 wires. One lies on track 1 and one on track 7, so the block
+shows that a wire on either rail track keeps its spacing to a 0.27 um followpin. Whether a wire
+lands there depends on the placement. With the latch as now drawn, trial runs at densities from
+0.58 to 0.80, and with three global routing layer settings that discourage Metal3 and Metal5,
+never put wires on both tracks. With the clock gate added, runs at 0.60 to 0.80 put wires on
+track 1 only at 0.76 and 0.80, and on track 7 at none (case K3 of doc/design_review.rst). With
+the flip-flop added, trial runs at 0.70, 0.76 and 0.80 put a wire on track 1 only at 0.76. With
+the LECTOR AND added, trial runs at 0.60 to 0.80 put wires on both tracks only at 0.70. The
+router reaches pins through Metal2 and Metal3 and uses Metal1 only for a few short runs in the
+gaps of ad_fill_1. The demonstrator, with its wider cells, is the fuller test.
 
 The SDC declares no clock on gate, since the flow builds no clock tree before ad_buf_2. The
 latches' setup and hold, the clock gate's and the flip-flop's setup and hold, and the paths from

@@ -15,13 +15,14 @@ second route of the plan. It has not been tried on any cell yet, and signoff/pen
 
 The table below gives the route of each cell and whether lclayout was tried.
 
-=========  ==========  =================
-cell       route       lclayout
-=========  ==========  =================
-ad_inv_1   klayout.db  not tried
-ad_tap     klayout.db  not tried
-ad_fill_1  klayout.db  not tried
-ad_dlhq_1  klayout.db  not tried
-ad_icg_1   klayout.db  not tried
-ad_dff_1   klayout.db  not tried
-=========  ==========  =================
+================  ==========  =================
+cell              route       lclayout
+================  ==========  =================
+ad_inv_1          klayout.db  not tried
+ad_tap            klayout.db  not tried
+ad_fill_1         klayout.db  not tried
+ad_dlhq_1         klayout.db  not tried
+ad_icg_1          klayout.db  not tried
+ad_lector_and2_1  klayout.db  not tried
+ad_dff_1          klayout.db  not tried
+================  ==========  =================

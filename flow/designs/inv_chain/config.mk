@@ -21,8 +21,6 @@ export DIE_AREA  = 0 0 60.48 60.48
 export CORE_AREA = 4.8 6.72 55.68 53.76
 
 # The cells fill 68% of the core. The gaps of ad_fill_1 between them are where
-# the router runs Metal1 on tracks 1 and 7. With the latch and the clock gate as
-# now drawn, trial runs from 0.60 to 0.80 never used both tracks, and with the
-# flip-flop added, runs at 0.70, 0.76 and 0.80 put a wire on track 1 only at
-# 0.76. signoff/pending lists track 7.
-export PLACE_DENSITY = 0.76
+# the router runs Metal1 on tracks 1 and 7. With the LECTOR AND added, trial runs
+# from 0.60 to 0.80 put wires on both tracks only at 0.70.
+export PLACE_DENSITY = 0.70

@@ -9,14 +9,15 @@ devices sg13_lv_nmos and sg13_lv_pmos, and are drawn in Python with klayout.db.
 The library holds the cells below. signoff/pending lists every cell of the plan that is not drawn
 yet.
 
-| cell      | function                                              | width (sites) |
-|-----------|-------------------------------------------------------|---------------|
-| ad_inv_1  | Y = !A                                                | 3             |
-| ad_tap    | ties NWell to VDD and substrate to VSS                | 2             |
-| ad_fill_1 | rails and wells only                                  | 1             |
-| ad_dlhq_1 | latch, Q follows D while GATE = 1                     | 12            |
-| ad_icg_1  | clock gate, GCLK = CLK & EN, EN latched while CLK = 0 | 15            |
-| ad_dff_1  | flip-flop, Q takes D as CLK rises                     | 20            |
+| cell             | function                                                   | width (sites) |
+|------------------|------------------------------------------------------------|---------------|
+| ad_inv_1         | Y = !A                                                     | 3             |
+| ad_tap           | ties NWell to VDD and substrate to VSS                     | 2             |
+| ad_fill_1        | rails and wells only                                       | 1             |
+| ad_dlhq_1        | latch, Q follows D while GATE = 1                          | 12            |
+| ad_icg_1         | clock gate, GCLK = CLK & EN, EN latched while CLK = 0      | 15            |
+| ad_lector_and2_1 | X = A & B, a NAND stage with leakage-control transistors   | 7             |
+| ad_dff_1         | flip-flop, Q takes D as CLK rises                          | 20            |
 
 The row template, with every number and the rule it follows, is in doc/template.rst.
 
@@ -56,10 +57,10 @@ The two commands below set up the package and run the main job, then the tests w
 | `make verilog`  | build/verilog/CELL.v, with delays from the committed tt Liberty           |
 | `make datasheet`| build/doc/datasheet/CELL.md from the committed Liberty                    |
 | `make platform` | build/flow, the flow's track, power grid and tap files and the block's netlist, as adroit/flow.py writes them |
-| `make block`    | build/block, the inverter chains, latches, clock gate and flip-flop placed and routed by OpenROAD-flow-scripts on the platform in flow/platform, and its summary |
+| `make block`    | build/block, the inverter chains, latches, clock gate, LECTOR AND and flip-flop placed and routed by OpenROAD-flow-scripts on the platform in flow/platform, and its summary |
 
 `make update` copies the built LEF and Liberty over the committed files and writes the Verilog
-models, the datasheets, doc/template.rst, the generated files of flow/ and the icg_glitch and power_up decks again. signoff's
+models, the datasheets, doc/template.rst, the generated files of flow/ and the icg_glitch, power_up and lector_leakage decks again. signoff's
 rebuilt check fails while a committed view differs from the one just built, beyond 1% for a
 Liberty figure. The locked limits file is kept as an equal copy of the specification's, which
 `signoff run` compares by itself.
@@ -84,11 +85,15 @@ The power_up bench starts each flip-flop from the four pairs of master and slave
 the flip-flops and their storage nets, then counts the starts whose Q does not take D at CLK's
 first rising edge and hold it until the next.
 
+The lector_leakage bench holds ad_lector_and2_1 and the kit's sg13g2_and2_1 in each of their four
+input states, each copy on its own sources, and solves one operating point. adroit/lector.py writes
+its deck and prints each copy's leakage and the ratio of the two cells' mean leakage.
+
 ## 4. Layout
 
 | folder    | holds                                                            |
 |-----------|------------------------------------------------------------------|
-| adroit/   | tech (rules, layers, template), pcells, cells, lef, views, characterise, liberty, verilog, datasheet, glitch, powerup |
+| adroit/   | tech (rules, layers, template), pcells, cells, lef, views, characterise, liberty, verilog, datasheet, glitch, powerup, lector |
 | cells/    | CDL schematics, written apart from the layout                    |
 | lef/      | committed LEF abstracts and the site                              |
 | lib/      | committed Liberty, one file per corner                            |
