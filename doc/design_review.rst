@@ -56,8 +56,8 @@ The table below gives one row per finding of the design review. Severity is the 
      - tests/test_flow.py, which compares the committed track, power grid and tap files and the
        block's core origin with the template and fails a track one pitch off, and signoff routed on
        inv_chain, whose Metal1 wires use tracks 1 and 7 (doc/block.rst)
-     - exists for the unit test and for track 1; track 7 carries no wire since the latches joined
-       the block, open under L3
+     - exists; track 7 was bare from the latches' joining the block until the LECTOR AND joined
+       it (L3)
    * - R4
      - A Metal2 power strap on a site edge blocks two Metal2 columns, so an ad_inv_1 placed under it
        loses its only access to A.
@@ -248,14 +248,15 @@ section 1.
      - The chain is placed evenly over a core that it fills to 62.8%. ``make block`` fails if
        track 1 or 7 carries no Metal1 wire. The block has 4 wires on track 1 and 1 on track 7.
      - adroit/block.py in ``make block``, with tests/test_block.py
-     - exists; track 7 has been bare since the latches joined the block, open under L3
+     - exists; track 7 was bare from the latches' joining the block until the LECTOR AND joined
+       it (L3)
 
 5. Findings while building the latch
 ====================================
 
 signoff's arcs check, the first routed block with latches and the datasheet's aims found the
 cases below in the first version of the latch, its characterisation and its block. Each was fixed
-in the same issue but L3, which stays open. The table gives them in the form of section 1.
+in the same issue but L3, which was closed when the LECTOR AND joined the block. The table gives them in the form of section 1.
 
 .. list-table::
    :header-rows: 1
@@ -290,12 +291,12 @@ in the same issue but L3, which stays open. The table gives them in the form of 
        drawn, trial runs at densities from 0.58 to 0.80, and with three global routing layer
        settings, never put wires on both tracks 1 and 7.
      - medium, as R3's clearance beside VDD goes unseen in a routed block
-     - None found yet. The density is 0.70, which puts one wire on track 1. ``make block`` passes a
-       bare rail track only while a row of signoff/pending names it, and fails on a listed track
-       that carries wires.
-     - adroit/block.py in ``make block``, with tests/test_block.py, and the row
-       library:block:inv_chain:track_7
-     - open
+     - ``make block`` passes a bare rail track only while a row of signoff/pending names it, and
+       fails on a listed track that carries wires. With ad_lector_and2_1 added to the block, trial
+       runs at densities from 0.60 to 0.80 put a wire on track 7 only at 0.70, which also puts
+       one on track 1. The block is placed at 0.70, and the row is gone.
+     - adroit/block.py in ``make block``, with tests/test_block.py
+     - exists
    * - L4
      - The first layout of ad_dlhq_1 ran G and GN side by side across the cell, with 5.1 fF of
        wiring on the two nets and 1.1 fF between them. Its energy per GATE cycle was 74% of
@@ -428,7 +429,68 @@ gives them in the form of section 1.
      - tests/test_flip_flop_sweep.py, on the schematic at tt for setup and the low pulse
      - exists
 
-8. Status words
+8. Findings while building the LECTOR AND
+========================================
+
+The sizing runs, the leakage bench and the characterisation of ad_lector_and2_1 found the cases
+below. A2 and A3 were fixed in the same issue. A1 stays open, and A4 waits for ad_dfflb_1. The
+table gives them in the form of section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - A1
+     - The delay of ad_lector_and2_1 at 60 ps and 12 fF is 2.72 to 3.16 times sg13g2_and2_1's at
+       tt, against an aim of at most 1.3. In a transition each leakage-control transistor's gate
+       follows its drain through the other transistor, which is fully on, so the pair acts as a
+       diode. In a scratch run of a trial sizing with minimum devices at tt, the NAND stage output
+       fell to 0.51 V within 0.4 ns of the input edge and was still at 0.32 V after 2 ns, and on
+       the way up it stalled near 0.69 V. In a scratch sweep of 216 sizings of the schematic at tt,
+       no sizing had its worst delay under 2.5 times the kit cell's.
+     - low for the cell, whose leakage is its purpose, and carried to ad_dfflb_1 by A4
+     - None within this topology. A lower threshold or a body bias on the leakage-control
+       transistors would move the stall, and the kit's 1.2 V devices offer neither in a row cell.
+     - the aims table of doc/datasheet/ad_lector_and2_1.md; row
+       library:aim:ad_lector_and2_1:delay
+     - open
+   * - A2
+     - With the first pull-up of 0.84 um, the bench on the schematics gave ad_lector_and2_1 1.15
+       times the leakage of sg13g2_and2_1 at ss with A and B at 1. In that state the NAND stage
+       output is low, both leakage-control transistors conduct, and the pull-up leaks with the
+       whole supply across it, as the kit cell's does.
+     - medium, as the leakage in every state is what the cell is for
+     - The pull-up devices are 0.5 um. The bench on the extracted cells now gives 0.86 times the
+       kit cell's in that state at ss and 0.63 times at tt. On the schematic at tt, the worst delay
+       grew from 2.72 to 2.96 times the kit cell's.
+     - the stretch row lector_and_leakage_a1_b1 of the lector_leakage bench
+     - exists
+   * - A3
+     - The inputs held at VDD carry gate current, about 12 pA for each input of sg13g2_and2_1 at
+       tt. A bench that counted VDD alone would give the kit cell 123 pW with A and B at 1, where
+       the characteriser, which bills every source, gives 163.8 pW.
+     - low, as the ratio of the means moves by under 1%
+     - The bench bills each input source at VDD as the characteriser does, so the two agree state
+       by state.
+     - tests/test_lector_leakage_liberty.py, within 0.1% in each state of both cells
+     - exists
+   * - A4
+     - ad_dfflb_1 takes the inverse of its internal clock from the LECTOR AND's own NAND stage.
+       By A1 that node rests for hundreds of picoseconds about a threshold from a rail, so the
+       clocked inverters it drives would be half on in that time.
+     - high for ad_dfflb_1, as the master and slave could both conduct
+     - To be decided with ad_dfflb_1, for example by taking the inverse from the AND's output
+       through an inverter.
+     - the logic check, the q_glitch bench and the power_up bench on ad_dfflb_1
+     - not built yet
+
+9. Status words
 ===============
 
 The Status columns use the words below.
