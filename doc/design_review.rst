@@ -433,7 +433,7 @@ gives them in the form of section 1.
 ========================================
 
 The sizing runs, the leakage bench and the characterisation of ad_lector_and2_1 found the cases
-below. A2 and A3 were fixed in the same issue. A1 stays open, and A4 waits for ad_dfflb_1. The
+below. A2, A3 and A5 were fixed in the same issue. A1 stays open, and A4 waits for ad_dfflb_1. The
 table gives them in the form of section 1.
 
 .. list-table::
@@ -489,6 +489,15 @@ table gives them in the form of section 1.
        through an inverter.
      - the logic check, the q_glitch bench and the power_up bench on ad_dfflb_1
      - not built yet
+   * - A5
+     - The first build of the fault lector_node_open ran ``signoff extract`` after the views, as
+       the clock gate's faults do. Extraction matches the layout with its schematic, so it refused
+       the patched layout, and the faults check took the failed build for no catch.
+     - medium, as the one fault aimed at the AND's layout could not be judged
+     - The fault's build writes the views alone, and signoff's lvs check extracts the patched
+       layout itself and fails on ad_lector_and2_1.
+     - signoff faults, item lector_node_open
+     - exists
 
 9. Status words
 ===============
