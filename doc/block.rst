@@ -87,8 +87,8 @@ rail straps of ad_inv_1 cover every Metal1 track inside that cell.
 3. Results
 ==========
 
-The figures below come from ``make block`` in a run of .ci/run on a fresh clone of 3c88bb0, with
-the flip-flop in the block, on 8 cores, with adroit/block.py reading its 6_final.def. In trial runs before the latches joined, the flow wrote the same DEF with 1, 2 and 8
+The figures below come from ``make block`` in a run of .ci/run on a fresh clone of 2725863, with
+the LECTOR AND in the block, on 8 cores, with adroit/block.py reading its 6_final.def. In trial runs before the latches joined, the flow wrote the same DEF with 1, 2 and 8
 threads.
 
 The table below gives the instances.
@@ -109,6 +109,9 @@ The table below gives the instances.
    * - ad_icg_1
      - 1
      - 24.19
+   * - ad_lector_and2_1
+     - 1
+     - 11.29
    * - ad_dff_1
      - 1
      - 32.26
@@ -116,11 +119,11 @@ The table below gives the instances.
      - 16
      - 51.61
    * - ad_fill_1
-     - 481
-     - 775.76
+     - 474
+     - 764.47
 
 The table below gives the areas. The utilisation counts every instance but the fillers.
-OpenROAD's ``report_design_area`` in the same run gave 1618 um2 and 68%.
+OpenROAD's ``report_design_area`` in the same run gave 1629 um2 and 68%.
 
 .. list-table::
    :header-rows: 1
@@ -133,9 +136,9 @@ OpenROAD's ``report_design_area`` in the same run gave 1618 um2 and 68%.
    * - core
      - 50.88 by 47.04 um, 2393.40 um2
    * - cells but fillers
-     - 1617.64 um2
+     - 1628.93 um2
    * - utilisation
-     - 67.6%
+     - 68.1%
 
 The table below counts the Metal1 wires along a row by the cell's own track number, so that
 track 1 is beside VSS and track 7 beside VDD in rows of either orientation. ``make block`` fails
@@ -149,20 +152,22 @@ if track 1 or track 7 carries no wire, unless a row of signoff/pending names tha
      - Wires
    * - 1
      - 1
-   * - 2 to 7
+   * - 2 to 6
      - 0
+   * - 7
+     - 1
 
 The detailed router ended with no violation, and the flow's antenna check found none. The worst
 slack of the chains, each from its input to its latch's D under a path delay of 10 ns, is
-7.57 ns. The block step took 60.2 s of wall time, 57.5 s of user time and 12.3 s of system time.
+7.58 ns. The block step took 83.1 s of wall time, 130.9 s of user time and 12.6 s of system time.
 
 4. Sign-off
 ===========
 
 signoff's routed check reads the block's database and GDS. In ``signoff run
-signoff/adroit.toml`` it passed all eight of its items. The GDS holds ad_inv_1, ad_dlhq_1,
+signoff/adroit.toml`` it passed all nine of its items. The GDS holds ad_inv_1, ad_dlhq_1,
 ad_icg_1, ad_lector_and2_1, ad_dff_1, ad_tap and ad_fill_1 as now drawn, the kit's KLayout deck with its latch-up
-rules found no violation, and the 696 transistors of the extracted layout match the netlist. The check does not judge the
+rules found no violation, and the 704 transistors of the extracted layout match the netlist. The check does not judge the
 block's timing, antennas or density.
 
 5. Limits

@@ -289,4 +289,6 @@ stored value of that edge, and one more for the bracket ends of that edge. A poo
 per core runs the processes, each in its own folder under build/characterise, which is emptied
 before the run. An ngspice error, a missing or unreadable waveform, or an edge that does not
 cross a threshold stops the characterisation with the cell, arc and grid point named.
-``make lib`` prints the ngspice processor time that each cell took over all corners.
+``make lib`` prints the ngspice processor time that each cell took over all corners. In the run of
+.ci/run on a fresh clone of 2725863, on 8 cores, the combinational cells ad_inv_1 and
+ad_lector_and2_1 took 6.0 s and 25.9 s, and ad_dff_1 took 429.8 s.
