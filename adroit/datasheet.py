@@ -8,7 +8,7 @@ from pathlib import Path
 
 from adroit import liberty
 from adroit.cells import CELLS, logic_cells
-from adroit.characterise import CharacteriseError, corners
+from adroit.characterise import CharacteriseError, corners, logic
 from adroit.characterise.cell import SUPPLIES
 from adroit.characterise.grid import STATED_LOAD, STATED_SLEW
 from adroit.characterise.constraints import worst
@@ -60,26 +60,19 @@ def figures(library, name):
 
 
 def state_leakage(cell):
-    """Leakage of a combinational cell in each input state, in the Liberty's order.
+    """Leakage of a combinational cell in each input state, from all inputs at 0 upwards.
 
     A sequential cell's states also hold its stored levels, so its datasheet gives the mean alone."""
     if cell.all("latch") or cell.all("ff") or "clock_gating_integrated_cell" in cell.attributes:
         return []
     inputs = [pin.arguments[0] for pin in cell.all("pin") if pin.get("direction") == "input"]
-    rows = []
-    for power in cell.all("leakage_power"):
-        levels = {}
-        for term in (power.get("when") or "").split("&"):
-            name = term.lstrip("!")
-            levels[name] = "0" if term.startswith("!") else "1"
-        if sorted(levels) != sorted(inputs):
-            raise CharacteriseError(f"{cell.arguments[0]}: leakage when {power.get('when')!r} does not name "
-                                    f"each input once")
-        state = " ".join(f"{name}={levels[name]}" for name in inputs)
-        rows.append((f"leakage, {state}", "pW", float(power.get("value"))))
-    if len(rows) != 2 ** len(inputs):
-        raise CharacteriseError(f"{cell.arguments[0]}: {len(rows)} leakage states for {len(inputs)} inputs")
-    return rows
+    every = logic.states(inputs)
+    found = {power.get("when"): float(power.get("value")) for power in cell.all("leakage_power")}
+    if sorted(found) != sorted(logic.when(state) for state in every) or len(cell.all("leakage_power")) != len(every):
+        raise CharacteriseError(f"{cell.arguments[0]}: leakage is given when {sorted(found)}, not once in each "
+                                f"state of {', '.join(inputs)}")
+    return [(f"leakage, {' '.join(f'{name}={level}' for name, level in state.items())}", "pW",
+             found[logic.when(state)]) for state in every]
 
 
 def sequential_figures(library, cell):

@@ -123,8 +123,10 @@ def test_leakage_rows_of_states_given_in_reverse_keep_their_values():
 
 
 @pytest.mark.parametrize("states", [FOUR_STATES[:3], FOUR_STATES[:3] + [("A", 44.0)],
-                                    FOUR_STATES[:3] + [("A&C", 44.0)], FOUR_STATES[:3] + [("", 44.0)]],
-                         ids=["a state missing", "an input missing", "an unknown pin", "no condition"])
+                                    FOUR_STATES[:3] + [("A&C", 44.0)], FOUR_STATES[:3] + [("", 44.0)],
+                                    FOUR_STATES[:3] + [("!A&!B", 44.0)], FOUR_STATES + [("A&B", 44.0)]],
+                         ids=["a state missing", "an input missing", "an unknown pin", "no condition",
+                              "a state twice for a missing one", "a fifth state"])
 def test_leakage_rows_of_a_garbled_cell_fail(states):
     with pytest.raises(datasheet.CharacteriseError):
         datasheet.state_leakage(leakage_cell(states))
