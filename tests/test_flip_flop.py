@@ -12,7 +12,7 @@ from adroit.characterise import (CharacteriseError, clocking, combinational, con
                                  power, spice, stimulus)
 from adroit.characterise import __main__ as characterise
 from adroit.characterise.cell import CellView, describe
-from adroit.characterise.constraints import (FLIP_FLOP_KINDS, FLIP_FLOP_SPAN, FLIP_FLOP_STEPS, Search,
+from adroit.characterise.constraints import (CHANGING, FLIP_FLOP_KINDS, FLIP_FLOP_SPAN, FLIP_FLOP_STEPS, Search,
                                              flip_flop_stimulus)
 from adroit.characterise.corners import Corner
 from adroit.characterise.grid import CONSTRAINT_SLEWS, LEAD, Grid, ramp
@@ -249,6 +249,46 @@ def test_setup_and_hold_move_d_about_the_rise_after_the_preparing_fall(kind, ahe
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("clock_slew", CONSTRAINT_SLEWS)
+def test_changing_hold_starts_from_the_new_d_which_turns_old_while_clk_is_low(edge, clock_slew, monkeypatch):
+    monkeypatch.setattr(spice, "header", lambda corner: "* models\n")
+    search, value = trial(CHANGING, edge, 30e-12, clock_slew)
+    new = 1 - old_level(edge)
+    deck = constraints.search_deck(FLOP, CORNER, 1e-15, [(search, value)], flip_flop_stimulus,
+                                   stimulus.stored_state(FLOP, new, VDD))
+    assert netlist_part(deck).count(STORED[new]) == 1
+
+    # D leaves the new level for the old while CLK is low, a phase before the rise, and returns after it
+    points, stop, (expected,) = flip_flop_stimulus(FLOP, search, value, VDD)
+    assert points["D"][0] == (0.0, new * VDD) and points["CLK"][0] == (0.0, VDD)
+    assert directions(points["CLK"]) == ["fall", "rise"]
+    assert directions(points["D"]) == (["fall", "rise"] if new else ["rise", "fall"])
+    (fall_start, fall_end), (rise_start, _) = moves(points["CLK"])
+    (turn_start, turn_end), _ = moves(points["D"])
+    assert turn_start >= READY - ROUNDING and fall_end < turn_start
+    assert rise_start - turn_end >= PHASE - ROUNDING
+    fall, rise = half_swing_times(points["CLK"])
+    _, moved = half_swing_times(points["D"])
+    assert moved - rise == pytest.approx(value, abs=1e-15)
+
+    # the rise must change Q to the old D with its settled delay from CLK
+    assert (expected.output, expected.final, expected.moves) == ("v(q)", old_level(edge), True)
+    assert (expected.trigger, expected.edge, expected.start, expected.end) == ("v(clk)", "rise", 0.0, stop)
+    assert stop >= max(time for time, _ in points["CLK"] + points["D"]) + 1e-9
+
+
+def test_changing_hold_before_the_rise_moves_d_back_a_phase_after_its_turn():
+    """A negative hold sets the return of D before the rise, still a phase after D turned old."""
+    search, value = trial(CHANGING, "rise", -200e-12)
+    points, _, _ = flip_flop_stimulus(FLOP, search, value, VDD)
+    (_, turn_end), (back_start, _) = moves(points["D"])
+    _, rise = half_swing_times(points["CLK"])
+    _, moved = half_swing_times(points["D"])
+    assert back_start - turn_end == pytest.approx(PHASE, abs=ROUNDING)
+    assert rise - moved == pytest.approx(200e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_low_pulse_follows_a_d_change_while_clk_is_high(edge):
     search, value = trial("low", edge, 120e-12)
     points, _, (expected,) = flip_flop_stimulus(FLOP, search, value, VDD)
@@ -328,7 +368,7 @@ def test_search_bisects_every_kind_in_one_process_per_step_and_per_d_edge(monkey
     assert len(calls) == 2 * (1 + FLIP_FLOP_STEPS) and {made for _, made, _, _, _ in calls} == {flip_flop_stimulus}
     for folder, _, initial, edges, kinds in calls:
         (edge,) = edges
-        assert folder.parent == Path("unused", edge) and kinds == set(FLIP_FLOP_KINDS)
+        assert folder.parent == Path("unused", f"stored_{old_level(edge)}") and kinds == set(FLIP_FLOP_KINDS)
         assert initial == (STORED[old_level(edge)],)
     assert sum(edges == {"rise"} for _, _, _, edges, _ in calls) == 1 + FLIP_FLOP_STEPS
 

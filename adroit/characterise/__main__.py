@@ -51,23 +51,28 @@ def views(names, extracted, peers):
     logic_cells, physical, peer_cells = [], [], []
     for name in names:
         module = CELLS[name]
-        area = own_area(module, template)
         if module.CLASS in PHYSICAL:
-            physical.append(liberty.Cell(name, area, physical=PHYSICAL[module.CLASS]))
+            physical.append(liberty.Cell(name, own_area(module, template), physical=PHYSICAL[module.CLASS]))
             continue
-        _, directions = pin_directions(f"cells/{name}.cdl", name)
-        functions = getattr(module, "FUNCTIONS", {})
-        latch, gate = getattr(module, "LATCH", None), getattr(module, "CLOCK_GATE", None)
-        flip_flop = getattr(module, "FLIP_FLOP", None)
-        logic_cells.append(describe(name, Path(extracted, f"{name}.spice"), directions, functions,
-                                    module.DRIVE, area, latch, getattr(module, "STORAGE", None), gate, flip_flop))
+        logic_cells.append(own_view(name, Path(extracted, f"{name}.spice"), template))
         peer = getattr(module, "PEER", "")
         if peers and peer:
-            peer_cells.append(describe(peer, Path(extracted, f"{peer}.spice"), directions, functions,
-                                       module.DRIVE, peer_area(peer, pdk_root()), latch,
-                                       getattr(module, "PEER_STORAGE", None), gate, flip_flop,
+            _, directions = pin_directions(f"cells/{name}.cdl", name)
+            peer_cells.append(describe(peer, Path(extracted, f"{peer}.spice"), directions,
+                                       getattr(module, "FUNCTIONS", {}), module.DRIVE, peer_area(peer, pdk_root()),
+                                       getattr(module, "LATCH", None), getattr(module, "PEER_STORAGE", None),
+                                       getattr(module, "CLOCK_GATE", None), getattr(module, "FLIP_FLOP", None),
                                        getattr(module, "PEER_TIES", None)))
     return logic_cells, physical, peer_cells
+
+
+def own_view(name, netlist, template):
+    """One of the library's logic cells on the given netlist, as the characteriser sees it."""
+    module = CELLS[name]
+    _, directions = pin_directions(f"cells/{name}.cdl", name)
+    return describe(name, Path(netlist), directions, getattr(module, "FUNCTIONS", {}), module.DRIVE,
+                    own_area(module, template), getattr(module, "LATCH", None), getattr(module, "STORAGE", None),
+                    getattr(module, "CLOCK_GATE", None), getattr(module, "FLIP_FLOP", None))
 
 
 # ------------------------------------------------------------------------------

@@ -27,6 +27,7 @@ FLIP_FLOP_STEPS = 11
 FLIP_FLOP_SPAN  = 1.25e-9
 
 FLIP_FLOP_KINDS = ("setup", "hold", "high", "low")   # high and low being CLK pulse widths
+CHANGING        = "hold_changing"                    # a hold trial in which Q must change to the old D
 
 
 class ConstraintError(CharacteriseError):
@@ -205,15 +206,17 @@ def latch_stimulus(cell, search, value, vdd):
 def flip_flop_stimulus(cell, search, value, vdd):
     """Source points, the run's end and Q's expectation for one value of a flip-flop search.
 
-    Every trial starts from the old D stored in master and slave, which the deck's .ic sets, with
-    CLK in the other phase. CLK's first edge brings it into the phase before the constrained edge,
-    and charges the inner nodes of the clocked stacks as a real edge does. From .ic alone they sit
-    at their leakage levels, which sped up the slave and made setup read 4 to 9 ps short.
+    A trial starts from D stored in master and slave, which the deck's .ic sets, with CLK in the
+    other phase. CLK's first edge brings it into the phase before the constrained edge, and charges
+    the inner nodes of the clocked stacks as a real edge does. From .ic alone they sit at their
+    leakage levels, which sped up the slave and made setup read 4 to 9 ps short.
 
-    Setup and hold move D before or after the next rise, which must pass the new D in setup and the
-    old one in hold. A low pulse follows a D change while CLK is high, and the rise that ends it
-    must pass the new D. A high pulse follows a D change while CLK is low, and Q must take the new
-    D and keep it after CLK falls."""
+    Setup and hold start from the old D and move D before or after the next rise, which must pass
+    the new D in setup and leave Q at the old one in hold. A changing hold starts from the new D,
+    which D leaves for the old one while CLK is low, so that the rise must change Q to the old D.
+    A low pulse follows a D change while CLK is high, and the rise that ends it must pass the new D.
+    A high pulse follows a D change while CLK is low, and Q must take the new D and keep it after
+    CLK falls. Both pulses start from the old D."""
     clock, data, output = cell.flip_flop["clock"], cell.flip_flop["next_state"], cell.flip_flop["output"]
     clock_length, data_length = ramp(search.clock_slew), ramp(search.data_slew)
     store = ramp(STORE_SLEW)
@@ -225,15 +228,21 @@ def flip_flop_stimulus(cell, search, value, vdd):
     ready = LEAD + store + PHASE
 
     # setup and hold, on the rise after the low phase
-    if search.kind in ("setup", "hold"):
+    if search.kind in ("setup", "hold", CHANGING):
         ahead = value if search.kind == "setup" else -value
+        before = [(0.0, old * vdd)]
+        if search.kind == CHANGING:
+            before = [(0.0, new * vdd), (ready, new * vdd), (ready + store, old * vdd)]
+            ready += store + PHASE
         rises = ready + max(clock_length / 2, ahead + data_length / 2)
         moved = rises - ahead
         points = {clock: fallen + [(rises - clock_length / 2, 0.0), (rises + clock_length / 2, vdd)],
-                  data: [(0.0, old * vdd), (moved - data_length / 2, old * vdd), (moved + data_length / 2, new * vdd)]}
+                  data: before + [(moved - data_length / 2, old * vdd), (moved + data_length / 2, new * vdd)]}
         stop = max(rises + clock_length / 2, moved + data_length / 2) + QUIET
         if search.kind == "setup":
             return points, stop, (Expected(q, new, True, 0.0, stop, trigger, "rise"),)
+        if search.kind == CHANGING:
+            return points, stop, (Expected(q, old, True, 0.0, stop, trigger, "rise"),)
         return points, stop, (Expected(q, old, False, 0.0, stop),)
 
     # pulse widths, D moving while CLK is high before a low pulse and while it is low before a high one
@@ -252,7 +261,7 @@ def flip_flop_stimulus(cell, search, value, vdd):
 
 def flip_flop_searches(kind, slews):
     """Setup and hold by D and CLK slew, pulse widths by CLK slew, each for both D edges."""
-    if kind in ("setup", "hold"):
+    if kind in ("setup", "hold", CHANGING):
         return searches(kind, slews, slews, FLIP_FLOP_SPAN)
     return pulse_searches(kind, slews, span=FLIP_FLOP_SPAN)
 
@@ -303,9 +312,14 @@ def judge_trials(cell, corner, load, trials, settled, folder, stimulus=latch_sti
 
 def search(cell, corner, load, every, folder, stimulus=latch_stimulus, initial=(), steps=STEPS):
     """Bisects every search to a number of steps; {search: least passing value}."""
-    folder = Path(folder)
+    settled = settle(cell, corner, load, every, folder, stimulus, initial)
+    return bisect(cell, corner, load, every, settled, folder, stimulus, initial, steps)
+
+
+def settle(cell, corner, load, every, folder, stimulus=latch_stimulus, initial=()):
+    """{search: settled delays} from its loose end, after both ends of every bracket are judged."""
     trials = [(item, item.high) for item in every] + [(item, item.low) for item in every]
-    results = judge_trials(cell, corner, load, trials, {}, folder / "bounds", stimulus, initial)
+    results = judge_trials(cell, corner, load, trials, {}, Path(folder) / "bounds", stimulus, initial)
     settled = {}
     for (item, value), (passed, reason, delays) in zip(trials, results):
         if value == item.high:
@@ -316,23 +330,40 @@ def search(cell, corner, load, every, folder, stimulus=latch_stimulus, initial=(
         elif passed:
             raise ConstraintError(f"{cell.name} {item.name} at {corner.name}: the tight end "
                                   f"{value * 1e12:.1f} ps passes, so the search has no failing side")
+    return settled
+
+
+def bisect(cell, corner, load, every, settled, folder, stimulus=latch_stimulus, initial=(), steps=STEPS):
+    """{search: least passing value} after a number of steps within each bracket."""
     bounds = {item: [item.low, item.high] for item in every}
     for step in range(steps):
         trials = [(item, sum(bounds[item]) / 2) for item in every]
-        results = judge_trials(cell, corner, load, trials, settled, folder / f"step{step:02d}", stimulus, initial)
+        results = judge_trials(cell, corner, load, trials, settled, Path(folder) / f"step{step:02d}", stimulus, initial)
         for (item, value), (passed, _, _) in zip(trials, results):
             bounds[item][1 if passed else 0] = value
     return {item: bounds[item][1] for item in every}
 
 
+def flip_flop_groups(kinds, slews):
+    """{stored level: searches of the kinds} whose trials start from that level in master and slave.
+
+    A trial starts from its old D and a changing hold from its new D, so the searches of rising D
+    share their start with the changing holds of falling D."""
+    every = {0: [], 1: []}
+    for kind in kinds:
+        for item in flip_flop_searches(kind, slews):
+            old = 0 if item.edge == "rise" else 1
+            every[1 - old if kind == CHANGING else old].append(item)
+    return every
+
+
 def flip_flop_search(cell, corner, load, slews, folder):
     """{search: least passing value} of every flip-flop kind and both D edges.
 
-    The searches of one D edge start from one stored state, so they share one ngspice process per
-    bisection step, since each start costs the loading of the kit's models."""
+    The searches that start from one stored state share one ngspice process per bisection step,
+    since each start costs the loading of the kit's models."""
     found = {}
-    for edge, old in (("rise", 0), ("fall", 1)):
-        every = [item for kind in FLIP_FLOP_KINDS for item in flip_flop_searches(kind, slews) if item.edge == edge]
-        found |= search(cell, corner, load, every, Path(folder) / edge, flip_flop_stimulus,
-                        stored_state(cell, old, corner.vdd), FLIP_FLOP_STEPS)
+    for stored, every in flip_flop_groups(FLIP_FLOP_KINDS, slews).items():
+        found |= search(cell, corner, load, every, Path(folder) / f"stored_{stored}", flip_flop_stimulus,
+                        stored_state(cell, stored, corner.vdd), FLIP_FLOP_STEPS)
     return found

@@ -19,6 +19,7 @@ class Corner:
     vdd:     float
     temp:    float
     lib:     str
+    header:  str = ""      # a bench's file of models, temperature and supply, in place of the kit's
 
     @property
     def library(self):

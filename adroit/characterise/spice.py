@@ -53,6 +53,8 @@ def models(corner, root=None):
 
 
 def header(corner, root=None):
+    if corner.header:
+        return f".include {Path(corner.header).resolve()}\n.option {OPTIONS}\n"
     lines = models(corner, root)
     lines += [f".option {OPTIONS}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     return "\n".join(lines) + "\n"

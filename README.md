@@ -89,11 +89,17 @@ The lector_leakage bench holds ad_lector_and2_1 and the kit's sg13g2_and2_1 in e
 input states, each copy on its own sources, and solves one operating point. adroit/lector.py writes
 its deck and prints each copy's leakage and the ratio of the two cells' mean leakage.
 
+The dff_hold bench has no deck. signoff runs adroit/hold.py at each corner on its own netlist and
+models. It searches the hold of ad_dff_1 at each point of the committed Liberty's tables, once with
+Q holding the old D at the rise and once with Q changing to it, by the characteriser's own search.
+It prints each least hold beside the Liberty's, and counts the points at which a trial with D's
+edge at the Liberty's hold loses the old D.
+
 ## 4. Layout
 
 | folder    | holds                                                            |
 |-----------|------------------------------------------------------------------|
-| adroit/   | tech (rules, layers, template), pcells, cells, lef, views, characterise, liberty, verilog, datasheet, glitch, powerup, lector |
+| adroit/   | tech (rules, layers, template), pcells, cells, lef, views, characterise, liberty, verilog, datasheet, glitch, powerup, lector, hold |
 | cells/    | CDL schematics, written apart from the layout                    |
 | lef/      | committed LEF abstracts and the site                              |
 | lib/      | committed Liberty, one file per corner                            |
