@@ -199,10 +199,10 @@ while the clock is low and ``IQ`` while it is high. Liberty gives the cell an ``
 group with ``clocked_on`` and ``next_state`` at the end of the cell, and the output the function
 ``IQ``. The slave's closed loop has no defined DC operating point, so each deck of the clock to
 output arc and of the searches holds an ``.ic`` line that sets every storage net to its level
-with the old D in both master and slave. The transients run without ``uic``, so the operating
-point holds those nets at their levels and frees them when the run starts. The searches of each
-D edge have their own deck, since the line applies to every run of a deck. The modules named in
-section 4 measure the figures in the table below with its pass rule.
+with one D level in both master and slave. The transients run without ``uic``, so the operating
+point holds those nets at their levels and frees them when the run starts. The searches that
+start from one level share a deck, since the line applies to every run of a deck. The modules
+named in section 4 measure the figures in the table below with its pass rule.
 
 A search run starts with the clock in the other phase from the one before its constrained edge.
 The clock's first edge, 0.2 ns into the run with a slew of 0.06 ns, brings it into that phase. It
@@ -234,6 +234,11 @@ since their settled delays agree with those after a storing rise within 0.02 ps.
        ``rise_constraint`` is for rising data and ``fall_constraint`` for falling data. The rise must
        pass the new D with the output's settled delay from the clock in setup, and must leave the
        old D within half swing in hold.
+   * - hold with the output changing
+     - From the new D stored with the clock high, the clock falls, D turns to the old D 0.5 ns
+       after that edge ends, and D returns to the new D after the next rise. The rise must change
+       the output to the old D with its settled delay from the clock. The written hold is the
+       greater of this hold and the one above, so that it holds from either stored value.
    * - minimum high pulse
      - From the stored state the clock falls and D changes while it is low, then the clock rises
        and falls after a given width. The output must take the new D with its settled delay from
@@ -284,8 +289,9 @@ side states inside one run. Leakage is one more process per cell and corner. A l
 hold and pulse width searches each take one process per bisection step, which runs every table
 entry and data edge of that step. A clock gate's four searches share one process per step, since
 each start loads the kit's models, and one more judges the high pulse's falling enable. A
-flip-flop's four searches share one process per step for each D edge, whose deck holds the
-stored value of that edge, and one more for the bracket ends of that edge. A pool of one worker
+flip-flop's searches share one process per step for each stored level, whose deck holds that
+level. They are the four searches of the D edge whose old D it is and the changing holds of the
+other edge, and one more process runs their bracket ends. A pool of one worker
 per core runs the processes, each in its own folder under build/characterise, which is emptied
 before the run. An ngspice error, a missing or unreadable waveform, or an edge that does not
 cross a threshold stops the characterisation with the cell, arc and grid point named.

@@ -10,7 +10,7 @@ This is the project's own table of the faults found in the plan before design wo
 those that the project's tests found in its own code since. It follows findings R1 to R9 of Design
 review of the adroit-clock architecture, the three cases S1 to S3 of a second review of the plan,
 the cases C1 to C4 of the characteriser, the cases B1 and B2 of the first routed block, the
-cases L1 to L4 of the latch, the cases K1 to K4 of the clock gate and the cases D1 to D4 of the
+cases L1 to L4 of the latch, the cases K1 to K4 of the clock gate and the cases D1 to D5 of the
 ungated flip-flop. Each row gives the failing
 case, its severity, the fix, and the test or run that covers it, with whether that test or run
 exists now.
@@ -369,8 +369,8 @@ section 1.
 ===============================================
 
 The flip-flop's characterisation budget, its setup sweep, its kit neighbour and its datasheet's
-aims found the cases below. D2 to D4 were fixed in the same issue, and D1 stays open. The table
-gives them in the form of section 1.
+aims found the cases D1 to D4, and the dff_hold bench found D5. D2 to D5 are fixed, and D1 stays
+open. The table gives them in the form of section 1.
 
 .. list-table::
    :header-rows: 1
@@ -427,6 +427,13 @@ gives them in the form of section 1.
        bisection step below the first passing point of a 5 ps sweep whose deck stores D with a
        whole CLK rise.
      - tests/test_flip_flop_sweep.py, on the schematic at tt for setup and the low pulse
+     - exists
+   * - D5
+     - Hold trials of ad_dff_1 started from Q at the old D. With Q changing, rising D needed up to
+       90 ps more at tt.
+     - high
+     - Each hold is the worse of Q holding and changing.
+     - row dff_hold_either_state
      - exists
 
 8. Findings while building the LECTOR AND

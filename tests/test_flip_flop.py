@@ -353,24 +353,40 @@ def test_flip_flop_searches_bisect_a_bracket_of_the_flip_flop_span(kind):
                                                           rel=0, abs=ROUNDING)
 
 
-def test_search_bisects_every_kind_in_one_process_per_step_and_per_d_edge(monkeypatch):
+def test_search_bisects_every_kind_in_one_process_per_step_and_per_stored_level(monkeypatch):
     calls = []
 
     def trials(cell, corner, load, tried, settled, folder, made, initial):
-        calls.append((Path(folder), made, tuple(initial), {item.edge for item, _ in tried},
-                      {item.kind for item, _ in tried}))
+        calls.append((Path(folder), made, tuple(initial), {(item.kind, item.edge) for item, _ in tried}))
         return [(value >= 123.4e-12, "made-up reason", (1e-10,)) for _, value in tried]
     monkeypatch.setattr(constraints, "judge_trials", trials)
     found = constraints.flip_flop_search(FLOP, CORNER, 1e-15, CONSTRAINT_SLEWS, "unused")
     assert sorted({item.kind for item in found}) == sorted(FLIP_FLOP_KINDS) and len(found) == 24
     for item, value in found.items():
         assert 123.4e-12 <= value < 123.4e-12 + (item.high - item.low) / 2 ** FLIP_FLOP_STEPS
-    assert len(calls) == 2 * (1 + FLIP_FLOP_STEPS) and {made for _, made, _, _, _ in calls} == {flip_flop_stimulus}
-    for folder, _, initial, edges, kinds in calls:
-        (edge,) = edges
-        assert folder.parent == Path("unused", f"stored_{old_level(edge)}") and kinds == set(FLIP_FLOP_KINDS)
-        assert initial == (STORED[old_level(edge)],)
-    assert sum(edges == {"rise"} for _, _, _, edges, _ in calls) == 1 + FLIP_FLOP_STEPS
+    assert len(calls) == 2 * (1 + FLIP_FLOP_STEPS) and {made for _, made, _, _ in calls} == {flip_flop_stimulus}
+
+    # each level starts the searches of the D edge whose old D it is and the other edge's changing holds
+    for folder, _, initial, searched in calls:
+        (stored,) = {old_level(edge) for kind, edge in searched if kind != CHANGING}
+        assert folder.parent == Path("unused", f"stored_{stored}") and initial == (STORED[stored],)
+        assert searched == ({(kind, "rise" if stored == 0 else "fall") for kind in FLIP_FLOP_KINDS}
+                            | {(CHANGING, "fall" if stored == 0 else "rise")})
+    assert sum(folder.parent.name == "stored_0" for folder, _, _, _ in calls) == 1 + FLIP_FLOP_STEPS
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("holding, changing", [(-50e-12, 26e-12), (-20e-12, -110e-12)])
+def test_each_hold_is_the_worse_of_q_holding_and_q_changing(order, holding, changing):
+    held, turned = Search("hold", "rise", SLEW, SLEW, -1e-9, 2e-9), Search(CHANGING, "rise", SLEW, SLEW, -1e-9, 2e-9)
+    setup = Search("setup", "rise", SLEW, SLEW, -1e-9, 2e-9)
+    found = dict([(held, holding), (turned, changing), (setup, 68e-12)][::order])
+    assert constraints.either_state(found) == {held: max(holding, changing), setup: 68e-12}
+
+
+def test_changing_hold_without_its_holding_search_fails():
+    with pytest.raises(constraints.ConstraintError, match="no hold of Q holding beside it"):
+        constraints.either_state({Search(CHANGING, "fall", SLEW, SLEW, -1e-9, 2e-9): -100e-12})
 
 
 def test_stored_state_holds_every_storage_net_at_its_level_for_either_d():

@@ -20,7 +20,7 @@ module ad_dff_1 (D, CLK, Q);
     // delays at input slew 0.06 ns and load 0.012 pF
     specify
         (posedge CLK => (Q +: D)) = (0.322, 0.271);
-        $setuphold(posedge CLK, D, 0.146, -0.051);
+        $setuphold(posedge CLK, D, 0.146, 0.026);
         $width(posedge CLK, 0.166);
         $width(negedge CLK, 0.199);
     endspecify

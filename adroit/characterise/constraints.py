@@ -363,7 +363,19 @@ def flip_flop_search(cell, corner, load, slews, folder):
     The searches that start from one stored state share one ngspice process per bisection step,
     since each start costs the loading of the kit's models."""
     found = {}
-    for stored, every in flip_flop_groups(FLIP_FLOP_KINDS, slews).items():
+    for stored, every in flip_flop_groups(FLIP_FLOP_KINDS + (CHANGING,), slews).items():
         found |= search(cell, corner, load, every, Path(folder) / f"stored_{stored}", flip_flop_stimulus,
                         stored_state(cell, stored, corner.vdd), FLIP_FLOP_STEPS)
-    return found
+    return either_state(found)
+
+
+def either_state(found):
+    """The searches with each hold the worse of Q holding and Q changing, which binds both."""
+    chosen = {item: value for item, value in found.items() if item.kind != CHANGING}
+    for item, value in found.items():
+        if item.kind == CHANGING:
+            held = replace(item, kind="hold")
+            if held not in chosen:
+                raise ConstraintError(f"{item.name} has no hold of Q holding beside it")
+            chosen[held] = worst([chosen[held], value])
+    return chosen

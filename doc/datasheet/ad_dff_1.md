@@ -41,7 +41,7 @@ The kit cell sg13g2_dfrbpq_1 was characterised by the same code on its own extra
 | slew, CLK to Q falling | ps | 84.78 | 136.8 | 45.13 | 1.88 |
 | internal energy, CLK to Q rise plus fall | fJ | 31.92 | 25.81 | 44.95 | 0.71 |
 | setup, D before CLK rising | ps | 145.9 | 249.2 | 168.1 | 0.87 |
-| hold, D after CLK rising | ps | -50.74 | -77.4 | -115.2 | 0.44 |
+| hold, D after CLK rising | ps | 25.9 | 52.56 | -28.53 | -0.91 |
 | minimum CLK high pulse | ps | 165.7 | 264.1 | 97.71 | 1.70 |
 | minimum CLK low pulse | ps | 198.9 | 324.3 | 162.1 | 1.23 |
 | energy per CLK cycle, D held at 0 | fJ | 17.32 | 13.97 | 26.5 | 0.65 |
