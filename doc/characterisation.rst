@@ -278,8 +278,10 @@ count the power of that source as they count VDD's.
 ad_dff_1 is characterised on its extracted netlist at tt and ss, and sg13g2_dfrbpq_1 at the stated
 point at tt on its own, with RESET_B held high. In the run of .ci/run on a fresh clone of 3982710,
 on 2 cores, ad_dff_1 took 388.4 s of ngspice processor time at both corners together, against the
-8 minutes that the budget gives a flip-flop, and sg13g2_dfrbpq_1 took 80.7 s. Its searches run 32
-points of 13 trials each, eight of them changing holds, set by the tables and the bisection.
+8 minutes that the budget gives a flip-flop, and sg13g2_dfrbpq_1 took 80.7 s. In the run on a
+fresh clone of 1c1e994 on 8 cores, ad_dff_1 took 542.9 s, over that budget, and signoff/pending
+lists the miss. Its searches run 32 points of 13 trials each, eight of them changing holds, set by
+the tables and the bisection.
 
 7. Runs
 =======
