@@ -64,24 +64,20 @@ def deck(netlist, points, kind):
     runs from CLK's second rise, which is the judged rise in every kind, to Q's first change. In
     setup and the low pulse D is stored at 0 and rises. In the changing hold D is stored at 1, falls
     while CLK is low, and rises again after the judged rise, so Q must fall."""
-    stored = ramp_points(STORE + RAMP / 2, 0, 1)
+    stored = [(0, 0)] + ramp_points(STORE + RAMP / 2, 0, 1)
+    judged = stored + ramp_points(FALL + RAMP / 2, 1, 0) + ramp_points(EDGE, 0, 1)
     runs = []
     for index, value in enumerate(points):
-        data = [(0, 0)]
         if kind == "setup":
-            clock = stored + ramp_points(FALL + RAMP / 2, 1, 0) + ramp_points(EDGE, 0, 1)
-            data += ramp_points(EDGE - value, 0, 1)
-            last = EDGE
+            clock, data, last = judged, [(0, 0)] + ramp_points(EDGE - value, 0, 1), EDGE
         elif kind == CHANGING:
-            clock = stored + ramp_points(FALL + RAMP / 2, 1, 0) + ramp_points(EDGE, 0, 1)
+            clock, last = judged, max(EDGE, EDGE + value)
             data = [(0, VDD)] + ramp_points(TURN, 1, 0) + ramp_points(EDGE + value, 0, 1)
-            last = max(EDGE, EDGE + value)
         else:
             clock = stored + ramp_points(EDGE, 1, 0) + ramp_points(EDGE + value, 0, 1)
-            data += ramp_points(FALL, 0, 1)
-            last = EDGE + value
+            data, last = [(0, 0)] + ramp_points(FALL, 0, 1), EDGE + value
         change = "fall" if kind == CHANGING else "rise"
-        runs += [f"alter @vclk[pwl] = {pwl([(0, 0)] + clock)}", f"alter @vd[pwl] = {pwl(data)}",
+        runs += [f"alter @vclk[pwl] = {pwl(clock)}", f"alter @vd[pwl] = {pwl(data)}",
                  f"tran 1e-12 {last + AFTER:.6e} 0 5e-12",
                  f"meas tran delay{index} trig v(clk) val={VDD / 2} rise=2 targ v(q) val={VDD / 2} {change}=1",
                  f"meas tran level{index} find v(q) at={last + AFTER - STEP:.6e}",
