@@ -10,7 +10,7 @@ from adroit import liberty
 from adroit.cells import CELLS, logic_cells
 from adroit.characterise import CharacteriseError, corners, logic
 from adroit.characterise.cell import SUPPLIES
-from adroit.characterise.grid import STATED_LOAD, STATED_SLEW
+from adroit.characterise.grid import STATED_LOAD, STATED_SLEW, Grid
 from adroit.characterise.constraints import worst
 from adroit.liberty import CAPACITANCE, ENERGY, STATE
 from adroit.lef import pin_directions
@@ -227,10 +227,15 @@ def sheet(name, libraries, peer, peer_library, sources):
     heads = [f"{name} {corner}" for corner in names]
     if peer:
         heads += [f"{peer} tt", "own over kit, tt"]
-    lines += ["", "## 3. Characteristics", "",
-              f"Figures are read from the Liberty tables at an input slew of {slew * 1e3:g} ps and a load of "
-              f"{load * 1e3:g} fF. Slews run from 20% to 80% and delays from 50% to 50%. Internal energy "
-              "excludes the load's own CV2.", ""]
+    note = (f"Figures are read from the Liberty tables at an input slew of {slew * 1e3:g} ps and a load of "
+            f"{load * 1e3:g} fF. Slews run from 20% to 80% and delays from 50% to 50%. Internal energy "
+            "excludes the load's own CV2.")
+    if gated or latches or flops:
+        note += (f" Setup, hold and pulse widths are measured with {Grid.for_drive(module.DRIVE).loads[0] * 1e15:g} fF "
+                 "on the output.")
+    lines += ["", "## 3. Characteristics", "", note, ""]
+    if getattr(module, "NOTE", ""):
+        lines += [module.NOTE, ""]
     if gated:
         lines += [f"Energy per {clock} cycle is {clock}'s internal energy of a rise and a fall, with {enable} at 0 "
                   f"when gated off and through to {output} when gated on, plus {clock}'s rise capacitance times VDD "

@@ -114,7 +114,8 @@ the DC operating point holds the first data value.
 
 Setup, hold and pulse width come from a bisection of 12 steps between a value that must fail and
 one that must pass. The bracket is 2.5 ns wide plus the two edges, so the last step is under
-1.5 ps and the written value is the passing end. A point passes when all three of these hold.
+1.5 ps and the written value is the passing end. Every search has 1 fF, the first table load, on
+the output. A point passes when all three of these hold.
 
 - The output ends within 10% of the rail it is due at.
 - A due change of the output comes no more than 10% later than its settled delay, taken at the
@@ -164,10 +165,10 @@ figures in the table below with the runs and the pass rule of section 4.
    * - minimum high pulse
      - The enable changes while the clock is low, then the clock rises and falls after a given
        width. After a rising enable the gated clock must rise with its settled delay, come within
-       10% of VDD at its peak and fall with its settled delay. After a falling enable the gated
-       clock stays low at any width, so that case is run once at the width found and must hold
-       within half swing there. It is written as ``rise_constraint`` of a ``min_pulse_width``
-       group of the clock.
+       10% of VDD at its peak and fall no more than 10% later than its settled delay. After a
+       falling enable the gated clock stays low at any width, so that case is run once at the width
+       found and must hold within half swing there. It is written as ``rise_constraint`` of a
+       ``min_pulse_width`` group of the clock.
    * - minimum low pulse
      - The enable changes while the clock is high, then the clock falls and rises after a given
        width. The rise must pass the new enable, by the rule of setup and hold. Both enable edges

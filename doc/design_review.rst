@@ -10,7 +10,7 @@ This is the project's own table of the faults found in the plan before design wo
 those that the project's tests found in its own code since. It follows findings R1 to R9 of Design
 review of the adroit-clock architecture, the three cases S1 to S3 of a second review of the plan,
 the cases C1 to C4 of the characteriser, the cases B1 and B2 of the first routed block, the
-cases L1 to L4 of the latch, the cases K1 to K4 of the clock gate and the cases D1 to D5 of the
+cases L1 to L4 of the latch, the cases K1 to K5 of the clock gate and the cases D1 to D5 of the
 ungated flip-flop. Each row gives the failing
 case, its severity, the fix, and the test or run that covers it, with whether that test or run
 exists now.
@@ -311,9 +311,9 @@ in the same issue but L3, which was closed when the LECTOR AND joined the block.
 6. Findings while building the clock gate
 =========================================
 
-The clock gate's tests, its datasheet's aims and the routed block found the cases below. Each
-was fixed in the same issue but K4, which stays open. The table gives them in the form of
-section 1.
+The clock gate's tests, its datasheet's aims and the routed block found the cases K1 to K4, and a
+run of the high pulse search's trial with 12 fF on GCLK found K5. All but K4 are fixed, and K4
+stays open. The table gives them in the form of section 1.
 
 .. list-table::
    :header-rows: 1
@@ -364,6 +364,14 @@ section 1.
        tests/test_clock_gate_energy.py, which compares the energy with a hand count of the
        switched capacitance; row library:aim:ad_icg_1:gated_off_energy
      - open
+   * - K5
+     - The datasheets gave setup, hold and pulse widths as read at 12 fF, but every search has
+       1 fF. A CLK high pulse of ad_icg_1's listed width with 12 fF on GCLK leaves GCLK under half
+       swing.
+     - low, as the figures hold at their own load
+     - The datasheets and the characterisation name the searches' load.
+     - tests/test_views_from_liberty.py
+     - exists
 
 7. Findings while building the ungated flip-flop
 ===============================================

@@ -88,6 +88,13 @@ def test_datasheet_delays_are_the_stated_point_of_the_typical_tables(root):
     assert stated(timing, "cell_rise") != pytest.approx(stated(timing, "cell_fall"), rel=1e-3)
 
 
+@pytest.mark.parametrize("name, noted", [("ad_dff_1", True), ("ad_dlhq_1", True), ("ad_icg_1", True),
+                                         ("ad_inv_1", False), ("ad_lector_and2_1", False)])
+def test_datasheet_names_the_load_of_the_constraint_searches(root, name, noted):
+    text = (root / "doc/datasheet" / f"{name}.md").read_text()
+    assert ("Setup, hold and pulse widths are measured with 1 fF on the output." in text) == noted
+
+
 def test_datasheet_without_the_peer_library_fails(root, tmp_path, capsys):
     assert datasheet.main(["--out", str(tmp_path), "--peers", str(tmp_path / "absent")]) == 1
     assert "peers_tt_1p20V_25C.lib is missing" in capsys.readouterr().err

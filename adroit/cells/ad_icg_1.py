@@ -13,6 +13,10 @@ DRIVE      = 1
 PEER       = "sg13g2_lgcp_1"
 CLOCK_GATE = {"enable": "GATE", "clock": "CLK", "output": "GCLK"}
 
+# Datasheet note on a loaded high pulse
+NOTE = ("The minimum CLK high pulse holds with 1 fF on GCLK. With 12 fF on GCLK, a CLK high pulse of that width "
+        "leaves GCLK under half swing, so a loaded GCLK needs a wider pulse.")
+
 # Storage nets by their level against the latched enable IQ, which set the leakage states
 STORAGE      = {"X": "!IQ", "EN": "IQ"}
 PEER_STORAGE = {"int_GATE": "IQ", "net1": "!IQ"}

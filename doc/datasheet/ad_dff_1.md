@@ -24,7 +24,7 @@ The cell is 20 sites wide. Its pins are listed in the schematic's order.
 
 ## 3. Characteristics
 
-Figures are read from the Liberty tables at an input slew of 60 ps and a load of 12 fF. Slews run from 20% to 80% and delays from 50% to 50%. Internal energy excludes the load's own CV2.
+Figures are read from the Liberty tables at an input slew of 60 ps and a load of 12 fF. Slews run from 20% to 80% and delays from 50% to 50%. Internal energy excludes the load's own CV2. Setup, hold and pulse widths are measured with 1 fF on the output.
 
 Energy per CLK cycle is CLK's internal energy of a rise and a fall, with D and Q held at 0 or at 1, plus CLK's rise capacitance times VDD squared, which the clock's driver takes from its own supply.
 

@@ -24,7 +24,7 @@ The cell is 12 sites wide. Its pins are listed in the schematic's order.
 
 ## 3. Characteristics
 
-Figures are read from the Liberty tables at an input slew of 60 ps and a load of 12 fF. Slews run from 20% to 80% and delays from 50% to 50%. Internal energy excludes the load's own CV2.
+Figures are read from the Liberty tables at an input slew of 60 ps and a load of 12 fF. Slews run from 20% to 80% and delays from 50% to 50%. Internal energy excludes the load's own CV2. Setup, hold and pulse widths are measured with 1 fF on the output.
 
 The kit cell sg13g2_dlhq_1 was characterised by the same code on its own extracted netlist, at the same point.
 

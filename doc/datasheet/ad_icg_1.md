@@ -24,7 +24,9 @@ The cell is 15 sites wide. Its pins are listed in the schematic's order.
 
 ## 3. Characteristics
 
-Figures are read from the Liberty tables at an input slew of 60 ps and a load of 12 fF. Slews run from 20% to 80% and delays from 50% to 50%. Internal energy excludes the load's own CV2.
+Figures are read from the Liberty tables at an input slew of 60 ps and a load of 12 fF. Slews run from 20% to 80% and delays from 50% to 50%. Internal energy excludes the load's own CV2. Setup, hold and pulse widths are measured with 1 fF on the output.
+
+The minimum CLK high pulse holds with 1 fF on GCLK. With 12 fF on GCLK, a CLK high pulse of that width leaves GCLK under half swing, so a loaded GCLK needs a wider pulse.
 
 Energy per CLK cycle is CLK's internal energy of a rise and a fall, with GATE at 0 when gated off and through to GCLK when gated on, plus CLK's rise capacitance times VDD squared, which the clock's driver takes from its own supply. It leaves out the load on GCLK.
 
