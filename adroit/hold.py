@@ -3,14 +3,12 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import math
-import os
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 from adroit import liberty
-from adroit.characterise import CharacteriseError, constraints, corners
+from adroit.bench import BenchError, bench_corner, close, setting
+from adroit.characterise import CharacteriseError, constraints
 from adroit.characterise.__main__ import own_view
 from adroit.characterise.constraints import CHANGING, FLIP_FLOP_STEPS, flip_flop_stimulus
 from adroit.characterise.grid import CONSTRAINT_SLEWS, Grid
@@ -19,14 +17,13 @@ from adroit.tech.template import Template
 
 BENCH = "dff_hold"
 CELL  = "ad_dff_1"
-CLOSE = 1e-6           # share by which the run's supply and temperature may differ from the corner's
 
 # Search kinds by what Q does at the rise, each searched from both D edges
 STATES = {"holding": "hold", "changing": CHANGING}
 
 
-class HoldError(CharacteriseError):
-    """A setting, a Liberty table or a run from which the bench can give no figure."""
+class HoldError(BenchError):
+    """A Liberty table or a run from which the bench can give no figure."""
 
 
 # ------------------------------------------------------------------------------
@@ -54,10 +51,6 @@ def liberty_holds(path, cell=CELL, slews=CONSTRAINT_SLEWS):
         return found
     except liberty.LibertyError as error:
         raise HoldError(f"{path}: {error}") from None
-
-
-def close(found, expected):
-    return len(found) == len(expected) and all(math.isclose(a, b, rel_tol=CLOSE) for a, b in zip(found, expected))
 
 
 # ------------------------------------------------------------------------------
@@ -119,30 +112,6 @@ def figures(least, kept, holds):
 # ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise HoldError(f"{name} is not set; the bench runs under signoff")
-    return value
-
-
-def bench_corner(limits=corners.LIMITS):
-    """The limits file's corner that signoff runs, read from signoff's own models and supply."""
-    name = setting("SIGNOFF_CORNER")
-    (corner,) = corners.pick(corners.load(limits), [name])
-    for key, expected in (("SIGNOFF_VDD", corner.vdd), ("SIGNOFF_TEMP", corner.temp)):
-        try:
-            value = float(setting(key))
-        except ValueError:
-            raise HoldError(f"{key} {os.environ[key]!r} is not a number") from None
-        if not math.isclose(value, expected, rel_tol=CLOSE):
-            raise HoldError(f"{key} is {value:g}, where corner {name} of {limits} has {expected:g}")
-    header = Path(setting("SIGNOFF_HEADER"))
-    if not header.is_file():
-        raise HoldError(f"signoff's header {header} is missing")
-    return replace(corner, header=str(header))
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m adroit.hold",

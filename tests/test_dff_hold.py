@@ -5,7 +5,7 @@
 import pytest
 
 from adroit import hold, liberty
-from adroit.characterise import CharacteriseError, constraints, spice
+from adroit.characterise import CharacteriseError, constraints, corners, spice
 from adroit.characterise.constraints import CHANGING, ConstraintError, Search, flip_flop_groups
 from adroit.characterise.grid import CONSTRAINT_SLEWS
 from test_flip_flop_liberty import CORNER, GRID, made_up_flip_flop
@@ -48,7 +48,7 @@ def test_holds_are_read_by_d_edge_d_slew_and_clk_slew(tmp_path):
 
 
 def test_committed_liberty_gives_every_point_at_each_corner():
-    for corner in hold.corners.load(LIMITS):
+    for corner in corners.load(LIMITS):
         assert len(hold.liberty_holds(corner.lib)) == 8
 
 

@@ -95,11 +95,17 @@ Q holding the old D at the rise and once with Q changing to it, by the character
 It prints each least hold beside the Liberty's, and counts the points at which a trial with D's
 edge at the Liberty's hold loses the old D.
 
+The lector_settled bench has no deck either. signoff runs adroit/settled.py at each corner on its
+own netlist and models. Each of its runs starts ad_lector_and2_1 from the operating point of the
+state before the edge, as an input at rest for microseconds leaves it. It times the fall of X from
+A and from B at two table points, and takes the rise plus fall energy of B at the stated point over
+10 us and over 100 us. It prints each figure beside the committed Liberty's.
+
 ## 4. Layout
 
 | folder    | holds                                                            |
 |-----------|------------------------------------------------------------------|
-| adroit/   | tech (rules, layers, template), pcells, cells, lef, views, characterise, liberty, verilog, datasheet, glitch, powerup, lector, hold |
+| adroit/   | tech (rules, layers, template), pcells, cells, lef, views, characterise, liberty, verilog, datasheet, glitch, powerup, lector, bench, hold, settled |
 | cells/    | CDL schematics, written apart from the layout                    |
 | lef/      | committed LEF abstracts and the site                              |
 | lib/      | committed Liberty, one file per corner                            |
