@@ -13,7 +13,7 @@ from adroit.characterise.__main__ import own_view
 from adroit.characterise.cell import node
 from adroit.characterise.combinational import circuit, pwl
 from adroit.characterise.constraints import present
-from adroit.characterise.grid import LEAD, LOADS, SLEWS, ramp, window
+from adroit.characterise.grid import ENERGY_WINDOW, LEAD, LOADS, SLEWS, ramp, window
 from adroit.liberty import CAPACITANCE, ENERGY, TIME
 from adroit.tech.template import Template
 
@@ -27,9 +27,9 @@ FALL_POINTS  = ((0, 0), (1, 2))
 ENERGY_PIN   = "B"
 ENERGY_POINT = (1, 2)
 
-WINDOW  = 10e-6        # energy window from the edge's start
-LONGER  = 10 * WINDOW  # the longer window it is compared with
-SAMPLES = 500          # largest steps per delay window or per energy window
+WINDOW  = ENERGY_WINDOW     # the characteriser's energy window from the edge's start
+LONGER  = 10 * WINDOW       # the longer window it is compared with
+SAMPLES = 500               # least number of steps in a delay window or an energy window
 
 
 class SettledError(BenchError):

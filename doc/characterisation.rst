@@ -55,9 +55,9 @@ defines each figure.
    * - slew
      - Between the 20% and 80% points of that output edge, in the same side state.
    * - internal energy
-     - Energy from VDD over the edge's window, less the standing current of the states before and
-       after, and less the load's CV\ :sup:`2` on a rising output. It is written as
-       ``rise_power`` and ``fall_power``.
+     - Energy from VDD over the edge's energy window, less the standing current, and less the
+       load's CV\ :sup:`2` on a rising output. It is written as ``rise_power`` and
+       ``fall_power``.
    * - pin capacitance
      - Charge given by the input's source over the edge, less its standing gate current, divided
        by VDD, at the first table point.
@@ -68,7 +68,27 @@ Input edges couple charge into VDD through the gate overlap and the wiring, so `
 of an inverting cell is negative at light loads and ``rise_power`` is raised by the same amount.
 Their sum per cycle is what a power tool bills, and it is what signoff's arcs check compares.
 
-An output must settle within 2% of its rail by the end of each edge's window, or the run fails.
+Each edge of a combinational arc has two runs of its own, and each starts at the DC operating
+point of the state before the edge, as an input at rest for microseconds leaves the cell. The
+first run lasts the edge's delay window, three ramps plus 1 ns plus 50 ns per pF of load at drive
+1, with steps of at most a 500th of it. It gives the delay, the slew, the pin capacitance and the
+energy up to the window's end. The second run carries the same edge to the end of a 10 us energy
+window with steps of up to 20 ns and gives the rest of the energy. The standing current is that of
+the DC operating point of the state after the edge. The edge itself takes the first run's steps,
+because steps as large as the second run's lose a share of a heavy load's charge that outweighs a
+small cell's own energy.
+
+The inner nodes of ad_lector_and2_1 have no drive to a rail in a held state and drift for
+microseconds after an edge, so its falls are slower and its energy higher than one window after
+the previous edge. At each corner the lector_settled bench times its falls and takes its rise plus
+fall energy from B from a settled state, against the Liberty, and checks that a 100 us window
+changes that energy by under 1%.
+
+The window of a clocked arc of sections 4 to 6 runs from its clock edge to the next edge of its
+run or to the run's end, and its standing current is the mean of those at the window's two ends.
+
+An output must settle within 2% of its rail by the end of each edge's delay window, or the run
+fails.
 
 4. Latches
 ==========

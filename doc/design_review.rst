@@ -448,8 +448,8 @@ open. The table gives them in the form of section 1.
 ========================================
 
 The sizing runs, the leakage bench and the characterisation of ad_lector_and2_1 found the cases
-below. A2, A3 and A5 were fixed in the same issue. A1 stays open, and A4 waits for ad_dfflb_1. The
-table gives them in the form of section 1.
+A1 to A5, and the lector_settled bench found A6. A2, A3, A5 and A6 are fixed. A1 stays open, and A4
+waits for ad_dfflb_1. The table gives them in the form of section 1.
 
 .. list-table::
    :header-rows: 1
@@ -462,7 +462,7 @@ table gives them in the form of section 1.
      - Covered by
      - Status
    * - A1
-     - The delay of ad_lector_and2_1 at 60 ps and 12 fF is 2.72 to 3.16 times sg13g2_and2_1's at
+     - The delay of ad_lector_and2_1 at 60 ps and 12 fF is 2.72 to 3.25 times sg13g2_and2_1's at
        tt, against an aim of at most 1.3. In a transition each leakage-control transistor's gate
        follows its drain through the other transistor, which is fully on, so the pair acts as a
        diode. In a scratch run of a trial sizing with minimum devices at tt, the NAND stage output
@@ -512,6 +512,13 @@ table gives them in the form of section 1.
      - The fault's build writes the views alone, and signoff's lvs check extracts the patched
        layout itself and fails on ad_lector_and2_1.
      - signoff faults, item lector_node_open
+     - exists
+   * - A6
+     - ad_lector_and2_1's Liberty timed each fall one window after a rise. Settled falls were up to
+       11.3% slower and B's energy 19.5% higher, at ss.
+     - high, as timing was optimistic
+     - Each edge starts settled, with energy over 10 us.
+     - lector_settled bench
      - exists
 
 9. Status words

@@ -19,7 +19,7 @@ module ad_dlhq_1 (D, GATE, Q);
 
     // delays at input slew 0.06 ns and load 0.012 pF
     specify
-        (D => Q) = (0.184, 0.226);
+        (D => Q) = (0.184, 0.227);
         (posedge GATE => (Q +: D)) = (0.259, 0.250);
         $setuphold(negedge GATE, D, 0.121, -0.019);
         $width(posedge GATE, 0.148);

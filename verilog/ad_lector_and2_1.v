@@ -14,8 +14,8 @@ module ad_lector_and2_1 (A, B, X);
 
     // delays at input slew 0.06 ns and load 0.012 pF
     specify
-        (A => X) = (0.310, 0.305);
-        (B => X) = (0.313, 0.296);
+        (A => X) = (0.310, 0.313);
+        (B => X) = (0.313, 0.304);
     endspecify
 endmodule
 `endcelldefine

@@ -2,14 +2,16 @@
 # combinational.py    delay, slew, energy and leakage of combinational cells
 # ------------------------------------------------------------------------------
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from adroit.characterise import logic, measure, spice
+from adroit.characterise import CharacteriseError, logic, measure, spice
 from adroit.characterise.cell import node
-from adroit.characterise.grid import LEAD, ramp, window
+from adroit.characterise.grid import ENERGY_WINDOW, LEAD, ramp, window
 
 SETTLED = 0.02         # share of the swing an output may still be from its rail at a window's end
+STEPS   = 500          # least number of steps in a run
+TAIL    = "_tail"      # name of the run that carries an edge to its energy window's end
 TABLES  = ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power")
 
 
@@ -40,16 +42,17 @@ def pwl(points):
 
 
 def schedule(grid, slew_index, load_index, drive):
-    """Start of the rising and the falling edge, and the run's end."""
+    """The edge's start, the end of its delay window and the end of its energy window."""
     slew, load = grid.slews[slew_index], grid.loads[load_index]
     span = window(slew, load, drive)
-    rise = LEAD
-    fall = rise + span
-    return rise, fall, fall + span, span
+    if not span < ENERGY_WINDOW:
+        raise CharacteriseError(f"a delay window of {span:.4g} s at slew {slew:.4g} s and load {load:.4g} F "
+                                f"outlasts the energy window of {ENERGY_WINDOW:g} s")
+    return LEAD, LEAD + span, LEAD + ENERGY_WINDOW
 
 
-def run_name(side, slew_index, load_index):
-    return f"s{side}_i{slew_index}_j{load_index}"
+def run_name(side, slew_index, load_index, input_edge, part=""):
+    return f"s{side}_i{slew_index}_j{load_index}_{input_edge}{part}"
 
 
 def circuit(cell, corner):
@@ -73,18 +76,22 @@ def deck(cell, corner, arc, grid):
     for side_index, (side, _) in enumerate(arc.sides):
         for slew_index, load_index in grid.points():
             slew, load = grid.slews[slew_index], grid.loads[load_index]
-            rise, fall, stop, span = schedule(grid, slew_index, load_index, cell.drive)
+            start, end, stop = schedule(grid, slew_index, load_index, cell.drive)
             length = ramp(slew)
-            for pin, level in side:
-                volts = corner.vdd * level
-                lines.append(f"alter @v{node(pin)}[pwl] = {pwl([(0, volts), (1, volts)])}")
-            points = [(0, 0), (rise, 0), (rise + length, corner.vdd), (fall, corner.vdd),
-                      (fall + length, 0), (stop, 0)]
-            lines.append(f"alter @v{related}[pwl] = {pwl(points)}")
-            lines += [f"alter c{node(pin)} {load:.6g}" for pin in cell.outputs]
-            lines.append(f"tran {length / 20:.4g} {stop:.9g} 0 {span / 500:.4g}")
-            lines.append(f"wrdata {run_name(side_index, slew_index, load_index)}.txt {saved}")
-            lines.append("destroy all")
+            # The edge takes the fine steps of its delay run. Steps as large as the tail's lose a
+            # share of a heavy load's charge that outweighs a small cell's own energy.
+            for input_edge, before in (("rise", 0.0), ("fall", corner.vdd)):
+                after = corner.vdd - before
+                points = [(0, before), (start, before), (start + length, after), (stop, after)]
+                for part, last, largest in (("", end, (end - start) / STEPS), (TAIL, stop, (stop - start) / STEPS)):
+                    for pin, level in side:
+                        volts = corner.vdd * level
+                        lines.append(f"alter @v{node(pin)}[pwl] = {pwl([(0, volts), (1, volts)])}")
+                    lines.append(f"alter @v{related}[pwl] = {pwl(points)}")
+                    lines += [f"alter c{node(pin)} {load:.6g}" for pin in cell.outputs]
+                    lines.append(f"tran {length / 20:.4g} {last:.9g} 0 {largest:.4g}")
+                    lines.append(f"wrdata {run_name(side_index, slew_index, load_index, input_edge, part)}.txt {saved}")
+                    lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -111,6 +118,21 @@ def measure_edge(waves, related, output, vdd, load, input_edge, output_edge, sta
     return Edge(delay, slew, energy, charge, output_edge)
 
 
+def settled_edge(waves, tail, related, output, vdd, load, input_edge, output_edge, windows, after):
+    """One edge of a run that starts at the operating point of the state before it.
+
+    windows holds the edge's start and the ends of its delay and energy windows. tail is the same
+    edge run to the energy window's end with large steps. The energy is taken from waves up to the
+    delay window's end and from tail beyond it, each beyond after, the supply current of the
+    operating point of the state that the edge brings."""
+    start, end, stop = windows
+    found = measure_edge(waves, related, output, vdd, load, input_edge, output_edge, start, end)
+    charge = measure.integral(waves["time"], waves["i(vvdd)"], start, end) - after * (end - start)
+    charge += measure.integral(tail["time"], tail["i(vvdd)"], end, stop) - after * (stop - end)
+    energy = -vdd * charge - (load * vdd ** 2 if output_edge == "rise" else 0.0)
+    return replace(found, energy=energy)
+
+
 def read(cell, corner, arc, grid, folder):
     """Every edge of an arc's runs: {(side, slew index, load index, input edge): Edge}."""
     folder = Path(folder)
@@ -119,17 +141,23 @@ def read(cell, corner, arc, grid, folder):
     for side_index, (_, rising_output) in enumerate(arc.sides):
         falling_output = "fall" if rising_output == "rise" else "rise"
         for slew_index, load_index in grid.points():
-            waves = spice.read_waveforms(folder / f"{run_name(side_index, slew_index, load_index)}.txt")
-            rise, fall, stop, _ = schedule(grid, slew_index, load_index, cell.drive)
+            windows = schedule(grid, slew_index, load_index, cell.drive)
             load = grid.loads[load_index]
-            for input_edge, output_edge, start, end in (("rise", rising_output, rise, fall),
-                                                        ("fall", falling_output, fall, stop)):
+            names, runs, tails = {}, {}, {}
+            for edge in ("rise", "fall"):
+                names[edge] = run_name(side_index, slew_index, load_index, edge)
+                runs[edge] = spice.read_waveforms(folder / f"{names[edge]}.txt")
+                tails[edge] = spice.read_waveforms(folder / f"{names[edge]}{TAIL}.txt")
+            for input_edge, output_edge, other in (("rise", rising_output, "fall"),
+                                                   ("fall", falling_output, "rise")):
                 try:
-                    found = measure_edge(waves, related, output, corner.vdd, load,
-                                         input_edge, output_edge, start, end)
+                    # the state after this edge is the one the other edge's run starts in
+                    after = measure.value_at(runs[other]["time"], runs[other]["i(vvdd)"], 0.0)
+                    found = settled_edge(runs[input_edge], tails[input_edge], related, output, corner.vdd, load,
+                                         input_edge, output_edge, windows, after)
                 except measure.MeasureError as error:
                     where = f"{cell.name} {arc.related} {input_edge} to {arc.output} at {corner.name}"
-                    raise measure.MeasureError(f"{where}, {run_name(side_index, slew_index, load_index)}: {error}") from None
+                    raise measure.MeasureError(f"{where}, {names[input_edge]}: {error}") from None
                 edges[side_index, slew_index, load_index, input_edge] = found
     return edges
 

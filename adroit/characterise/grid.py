@@ -23,6 +23,12 @@ LEAD        = 0.2e-9       # quiet time before the first edge
 SETTLE      = 1e-9         # least time after an edge's ramp ends
 PER_FARAD   = 5e4          # seconds of settling per farad of load at drive 1, 50 ns per pF
 
+# The inner nodes of ad_lector_and2_1 float in each held state and drift for microseconds after an
+# edge, drawing supply current all the while. A combinational edge's energy is taken over this window
+# from its start. The lector_settled bench checks at each corner that a window ten times as long
+# changes that cell's rise plus fall energy by under 1%.
+ENERGY_WINDOW = 10e-6
+
 
 @dataclass(frozen=True)
 class Grid:

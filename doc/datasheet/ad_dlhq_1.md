@@ -31,17 +31,17 @@ The kit cell sg13g2_dlhq_1 was characterised by the same code on its own extract
 | figure | unit | ad_dlhq_1 tt | ad_dlhq_1 ss | sg13g2_dlhq_1 tt | own over kit, tt |
 |--------|------|--------------|--------------|------------------|------------------|
 | area | um2 | 19.35 | 19.35 | 30.84 | 0.63 |
-| D capacitance | fF | 1.456 | 1.405 | 2.685 | 0.54 |
+| D capacitance | fF | 1.466 | 1.414 | 2.685 | 0.55 |
 | GATE capacitance | fF | 1.32 | 1.279 | 2.906 | 0.45 |
 | delay, D to Q rising | ps | 184 | 294.1 | 227.4 | 0.81 |
-| delay, D to Q falling | ps | 225.5 | 350 | 199.1 | 1.13 |
+| delay, D to Q falling | ps | 226.8 | 351.7 | 201.6 | 1.12 |
 | slew, D to Q rising | ps | 78.27 | 125.1 | 58.65 | 1.33 |
-| slew, D to Q falling | ps | 83.87 | 134.9 | 46.97 | 1.79 |
+| slew, D to Q falling | ps | 83.77 | 134.7 | 46.98 | 1.78 |
 | delay, GATE to Q rising | ps | 258.6 | 415.7 | 211.1 | 1.23 |
 | delay, GATE to Q falling | ps | 250.1 | 389.8 | 220 | 1.14 |
 | slew, GATE to Q rising | ps | 78.23 | 125.2 | 58.8 | 1.33 |
 | slew, GATE to Q falling | ps | 83.64 | 134.6 | 47.06 | 1.78 |
-| internal energy, D to Q rise plus fall | fJ | 18.1 | 14.52 | 37.87 | 0.48 |
+| internal energy, D to Q rise plus fall | fJ | 18.49 | 14.83 | 39.27 | 0.47 |
 | internal energy, GATE to Q rise plus fall | fJ | 24.39 | 19.76 | 44.66 | 0.55 |
 | setup, D before GATE falling | ps | 121.4 | 195.4 | 105.2 | 1.15 |
 | hold, D after GATE falling | ps | -19.38 | -38.64 | -30.53 | 0.63 |

@@ -33,7 +33,7 @@ The kit cell sg13g2_inv_1 was characterised by the same code on its own extracte
 | A capacitance | fF | 3.59 | 3.45 | 3.094 | 1.16 |
 | delay, A to Y rising | ps | 63.17 | 85.97 | 67.96 | 0.93 |
 | delay, A to Y falling | ps | 55.42 | 74.96 | 61.12 | 0.91 |
-| slew, A to Y rising | ps | 50.26 | 75.72 | 56.37 | 0.89 |
+| slew, A to Y rising | ps | 50.29 | 75.72 | 56.36 | 0.89 |
 | slew, A to Y falling | ps | 36.35 | 56.12 | 42.74 | 0.85 |
 | internal energy, A to Y rise plus fall | fJ | 3.844 | 3.303 | 3.456 | 1.11 |
 | leakage, mean of input states | pW | 69.17 | 360.7 | 58 | 1.19 |

@@ -31,18 +31,18 @@ The kit cell sg13g2_and2_1 was characterised by the same code on its own extract
 | figure | unit | ad_lector_and2_1 tt | ad_lector_and2_1 ss | sg13g2_and2_1 tt | own over kit, tt |
 |--------|------|---------------------|---------------------|------------------|------------------|
 | area | um2 | 11.29 | 11.29 | 9.072 | 1.24 |
-| A capacitance | fF | 2.136 | 2.054 | 2.844 | 0.75 |
-| B capacitance | fF | 1.823 | 1.745 | 2.768 | 0.66 |
+| A capacitance | fF | 2.17 | 2.086 | 2.844 | 0.76 |
+| B capacitance | fF | 1.839 | 1.76 | 2.768 | 0.66 |
 | delay, A to X rising | ps | 309.8 | 535.4 | 110.3 | 2.81 |
-| delay, A to X falling | ps | 305.4 | 497.9 | 96.52 | 3.16 |
+| delay, A to X falling | ps | 313.3 | 525.5 | 96.52 | 3.25 |
 | slew, A to X rising | ps | 215.3 | 390.8 | 59.59 | 3.61 |
-| slew, A to X falling | ps | 190.6 | 336 | 45.57 | 4.18 |
+| slew, A to X falling | ps | 190.4 | 335.7 | 45.6 | 4.18 |
 | delay, B to X rising | ps | 313.1 | 542.2 | 114.9 | 2.72 |
-| delay, B to X falling | ps | 296 | 474 | 102 | 2.90 |
+| delay, B to X falling | ps | 304 | 503.2 | 102 | 2.98 |
 | slew, B to X rising | ps | 215.9 | 392.1 | 59.56 | 3.62 |
-| slew, B to X falling | ps | 170.1 | 294.8 | 46.01 | 3.70 |
-| internal energy, A to X rise plus fall | fJ | 10.15 | 7.804 | 11.59 | 0.88 |
-| internal energy, B to X rise plus fall | fJ | 10.99 | 8.399 | 12.88 | 0.85 |
+| slew, B to X falling | ps | 170.1 | 296.1 | 46 | 3.70 |
+| internal energy, A to X rise plus fall | fJ | 11.71 | 9.723 | 11.59 | 1.01 |
+| internal energy, B to X rise plus fall | fJ | 12.64 | 10.43 | 13.1 | 0.96 |
 | leakage, mean of input states | pW | 88.16 | 481.6 | 126.5 | 0.70 |
 | leakage, A=0 B=0 | pW | 78.76 | 367 | 108.9 | 0.72 |
 | leakage, A=0 B=1 | pW | 92.29 | 417.1 | 127.3 | 0.72 |
@@ -57,9 +57,9 @@ The design aimed at the bounds below, at tt. A bound on a share is taken against
 |--------|-----|----|-----|
 | area | under 11.3 um2 | 11.29 um2 | yes |
 | delay, A to X rising | no more than 1.3 times sg13g2_and2_1 | 2.81 times | no, a miss |
-| delay, A to X falling | no more than 1.3 times sg13g2_and2_1 | 3.16 times | no, a miss |
+| delay, A to X falling | no more than 1.3 times sg13g2_and2_1 | 3.25 times | no, a miss |
 | delay, B to X rising | no more than 1.3 times sg13g2_and2_1 | 2.72 times | no, a miss |
-| delay, B to X falling | no more than 1.3 times sg13g2_and2_1 | 2.90 times | no, a miss |
+| delay, B to X falling | no more than 1.3 times sg13g2_and2_1 | 2.98 times | no, a miss |
 
 ## 5. Source
 
