@@ -4,6 +4,7 @@
 
 import math
 import os
+import sys
 from dataclasses import replace
 from pathlib import Path
 
@@ -42,3 +43,15 @@ def bench_corner(limits=corners.LIMITS):
     if not header.is_file():
         raise BenchError(f"signoff's header {header} is missing")
     return replace(corner, header=str(header))
+
+
+def command(bench, figures):
+    """Prints the figures that figures(corner) gives at the corner that signoff runs; the exit status."""
+    try:
+        found = figures(bench_corner())
+    except CharacteriseError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0

@@ -7,8 +7,8 @@ import sys
 from pathlib import Path
 
 from adroit import liberty
-from adroit.bench import BenchError, bench_corner, close, setting
-from adroit.characterise import CharacteriseError, constraints
+from adroit.bench import BenchError, close, command, setting
+from adroit.characterise import constraints
 from adroit.characterise.__main__ import own_view
 from adroit.characterise.constraints import CHANGING, FLIP_FLOP_STEPS, flip_flop_stimulus
 from adroit.characterise.grid import CONSTRAINT_SLEWS, Grid
@@ -113,23 +113,19 @@ def figures(least, kept, holds):
 # Command
 # ------------------------------------------------------------------------------
 
+def measured(corner):
+    holds = liberty_holds(corner.lib)
+    cell = own_view(CELL, setting("SIGNOFF_NETLIST"), Template.load())
+    least, kept = run(cell, corner, holds, setting("SIGNOFF_DIR"))
+    return figures(least, kept, holds)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m adroit.hold",
                                      description=f"Searches the hold of {CELL} from either Q at the corner that "
                                                  "signoff runs, against the committed Liberty.")
     parser.parse_args(argv)
-    try:
-        corner = bench_corner()
-        holds = liberty_holds(corner.lib)
-        cell = own_view(CELL, setting("SIGNOFF_NETLIST"), Template.load())
-        least, kept = run(cell, corner, holds, setting("SIGNOFF_DIR"))
-        found = figures(least, kept, holds)
-    except CharacteriseError as error:
-        print(f"{BENCH}: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
+    return command(BENCH, measured)
 
 
 if __name__ == "__main__":

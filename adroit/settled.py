@@ -7,8 +7,8 @@ import sys
 from pathlib import Path
 
 from adroit import liberty
-from adroit.bench import BenchError, bench_corner, close, setting
-from adroit.characterise import CharacteriseError, measure, spice
+from adroit.bench import BenchError, close, command, setting
+from adroit.characterise import measure, spice
 from adroit.characterise.__main__ import own_view
 from adroit.characterise.cell import node
 from adroit.characterise.combinational import circuit, pwl
@@ -201,23 +201,19 @@ def figures(falls, energy, table_falls, table_energy):
 # Command
 # ------------------------------------------------------------------------------
 
+def measured(corner):
+    table_falls, table_energy = liberty_figures(corner.lib)
+    cell = own_view(CELL, setting("SIGNOFF_NETLIST"), Template.load())
+    falls, energy = run(cell, corner, setting("SIGNOFF_DIR"))
+    return figures(falls, energy, table_falls, table_energy)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m adroit.settled",
                                      description=f"Times the falls of {CELL} and takes the energy of {ENERGY_PIN}, "
                                                  "each edge from a settled state, against the committed Liberty.")
     parser.parse_args(argv)
-    try:
-        corner = bench_corner()
-        table_falls, table_energy = liberty_figures(corner.lib)
-        cell = own_view(CELL, setting("SIGNOFF_NETLIST"), Template.load())
-        falls, energy = run(cell, corner, setting("SIGNOFF_DIR"))
-        found = figures(falls, energy, table_falls, table_energy)
-    except CharacteriseError as failure:
-        print(f"{BENCH}: {failure}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return command(BENCH, measured)
 
 
 if __name__ == "__main__":

@@ -70,3 +70,15 @@ def opensta(tmp_path):
         assert done.returncode == 0, said
         return said
     return read
+
+
+@pytest.fixture
+def settings(monkeypatch, tmp_path):
+    """signoff's settings of a tt run, each of which a test may change or remove."""
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    values = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "25", "SIGNOFF_HEADER": str(header),
+              "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path)}
+    for name, value in values.items():
+        monkeypatch.setenv(name, value)
+    return monkeypatch

@@ -5,7 +5,7 @@
 import pytest
 
 from adroit import hold, liberty
-from adroit.characterise import CharacteriseError, constraints, corners, spice
+from adroit.characterise import constraints, corners
 from adroit.characterise.constraints import CHANGING, ConstraintError, Search, flip_flop_groups
 from adroit.characterise.grid import CONSTRAINT_SLEWS
 from test_flip_flop_liberty import CORNER, GRID, made_up_flip_flop
@@ -135,49 +135,8 @@ def test_figures_without_a_changing_search_fail():
 
 
 # ------------------------------------------------------------------------------
-# Corner and command
+# Command
 # ------------------------------------------------------------------------------
-
-@pytest.fixture
-def settings(monkeypatch, tmp_path):
-    """signoff's settings of a tt run, each of which a test may change or remove."""
-    header = tmp_path / "header.spice"
-    header.write_text("* models\n")
-    values = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "25", "SIGNOFF_HEADER": str(header),
-              "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path)}
-    for name, value in values.items():
-        monkeypatch.setenv(name, value)
-    return monkeypatch
-
-
-def test_corner_takes_signoffs_header(settings):
-    corner = hold.bench_corner(LIMITS)
-    assert (corner.name, corner.vdd, corner.lib) == ("tt", 1.2, "lib/adroit_tt_1p20V_25C.lib")
-    assert corner.header.endswith("header.spice")
-    assert spice.header(corner).startswith(f".include {corner.header}")
-
-
-@pytest.mark.parametrize("name, value, message", [
-    ("SIGNOFF_CORNER", None, "SIGNOFF_CORNER is not set"),
-    ("SIGNOFF_CORNER", "made_up_corner", "unknown corner made_up_corner"),
-    ("SIGNOFF_VDD", "1.2000025", "SIGNOFF_VDD is 1.2"),
-    ("SIGNOFF_VDD", "1.2 V", "is not a number"),
-    ("SIGNOFF_TEMP", "125", "SIGNOFF_TEMP is 125"),
-    ("SIGNOFF_HEADER", "/made/up/header.spice", "is missing"),
-])
-def test_wrong_setting_fails(settings, name, value, message):
-    if value is None:
-        settings.delenv(name)
-    else:
-        settings.setenv(name, value)
-    with pytest.raises(CharacteriseError, match=message):
-        hold.bench_corner(LIMITS)
-
-
-def test_supply_within_a_millionth_passes(settings):
-    settings.setenv("SIGNOFF_VDD", "1.2000005")
-    assert hold.bench_corner(LIMITS).name == "tt"
-
 
 def test_command_prints_the_figures(settings, capsys):
     least = {item("hold", "rise"): -50e-12, item(CHANGING, "rise"): 25e-12}

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from adroit import liberty, settled
-from adroit.characterise import corners
+from adroit.characterise import corners, measure
 from adroit.characterise.__main__ import own_view
 from adroit.characterise.grid import LEAD, LOADS, SLEWS, ramp
 from adroit.tech.template import Template
@@ -140,6 +140,31 @@ def test_figures_of_missing_falls_fail():
 def test_figures_without_the_longer_window_fail():
     with pytest.raises(settled.SettledError, match="longer window"):
         settled.figures(falls(), {settled.WINDOW: 12e-15}, falls(), 12e-15)
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def test_command_prints_the_figures(settings, capsys):
+    simulated = falls()
+    simulated["B", (0, 0)] = 320e-12
+    settings.setattr(settled, "own_view", lambda name, netlist, template: name)
+    settings.setattr(settled, "liberty_figures", lambda path: (falls(), 12e-15))
+    settings.setattr(settled, "run", lambda cell, corner, folder: (simulated, energy()))
+    assert settled.main([]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["fall_error_b_pct"] == "-6.25" and printed["fall_error_a_pct"] == "0"
+    assert printed["fall_b_20ps_1ff_ps"] == "320" and printed["energy_window_change_pct"] == "0.833333"
+
+
+def test_command_fails_when_a_run_fails(settings, capsys):
+    def run(cell, corner, folder):
+        raise measure.MeasureError("made-up fall that never crosses half swing")
+    settings.setattr(settled, "own_view", lambda name, netlist, template: name)
+    settings.setattr(settled, "run", run)
+    assert settled.main([]) == 1
+    assert "lector_settled: made-up fall" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------
