@@ -297,11 +297,11 @@ characterised view. Every deck holds it with a DC source at that level, and the 
 count the power of that source as they count VDD's.
 
 ad_dff_1 is characterised on its extracted netlist at tt and ss, and sg13g2_dfrbpq_1 at the stated
-point at tt on its own, with RESET_B held high. In the run of .ci/run on a fresh clone of 3982710,
-on 2 cores, ad_dff_1 took 388.4 s of ngspice processor time at both corners together, against the
-8 minutes that the budget gives a flip-flop, and sg13g2_dfrbpq_1 took 80.7 s. In the run on a
-fresh clone of 1c1e994 on 8 cores, ad_dff_1 took 542.9 s, over that budget, and signoff/pending
-lists the miss. Its searches run 32 points of 13 trials each, eight of them changing holds, set by
+point at tt on its own, with RESET_B held high. In the run of .ci/run on a fresh clone of 33a06c4,
+on 2 cores, ad_dff_1 took 583.8 s of ngspice processor time at both corners together and
+sg13g2_dfrbpq_1 took 102.8 s. In the run on a fresh clone of 1c1e994 on 8 cores, ad_dff_1 took
+542.9 s. Both are over the 8 minutes that the budget gives a flip-flop, and signoff/pending lists
+the miss. Its searches run 32 points of 13 trials each, eight of them changing holds, set by
 the tables and the bisection.
 
 7. Runs
@@ -319,5 +319,5 @@ per core runs the processes, each in its own folder under build/characterise, wh
 before the run. An ngspice error, a missing or unreadable waveform, or an edge that does not
 cross a threshold stops the characterisation with the cell, arc and grid point named.
 ``make lib`` prints the ngspice processor time that each cell took over all corners. In the run of
-.ci/run on a fresh clone of 3982710, on 2 cores, the combinational cells ad_inv_1 and
-ad_lector_and2_1 took 5.8 s and 19.2 s.
+.ci/run on a fresh clone of 33a06c4, on 2 cores, the combinational cells ad_inv_1 and
+ad_lector_and2_1 took 11.3 s and 67.5 s.
