@@ -10,7 +10,7 @@ from adroit import liberty
 from adroit.cells import CELLS, logic_cells
 from adroit.characterise import CharacteriseError, corners, logic
 from adroit.characterise.cell import SUPPLIES
-from adroit.characterise.grid import STATED_LOAD, STATED_SLEW, Grid
+from adroit.characterise.grid import STATED_LOAD, STATED_SLEW, search_load
 from adroit.characterise.constraints import worst
 from adroit.liberty import CAPACITANCE, ENERGY, STATE
 from adroit.lef import pin_directions
@@ -231,7 +231,7 @@ def sheet(name, libraries, peer, peer_library, sources):
             f"{load * 1e3:g} fF. Slews run from 20% to 80% and delays from 50% to 50%. Internal energy "
             "excludes the load's own CV2.")
     if gated or latches or flops:
-        note += (f" Setup, hold and pulse widths are measured with {Grid.for_drive(module.DRIVE).loads[0] * 1e15:g} fF "
+        note += (f" Setup, hold and pulse widths are measured with {search_load(module.DRIVE) * 1e15:g} fF "
                  "on the output.")
     lines += ["", "## 3. Characteristics", "", note, ""]
     if getattr(module, "NOTE", ""):

@@ -11,7 +11,7 @@ from adroit.bench import BenchError, close, command, setting
 from adroit.characterise import constraints
 from adroit.characterise.__main__ import own_view
 from adroit.characterise.constraints import CHANGING, FLIP_FLOP_STEPS, flip_flop_stimulus
-from adroit.characterise.grid import CONSTRAINT_SLEWS, Grid
+from adroit.characterise.grid import CONSTRAINT_SLEWS, search_load
 from adroit.characterise.stimulus import stored_state
 from adroit.tech.template import Template
 
@@ -59,7 +59,7 @@ def liberty_holds(path, cell=CELL, slews=CONSTRAINT_SLEWS):
 
 def run(cell, corner, holds, folder, slews=CONSTRAINT_SLEWS):
     """({search: least passing hold}, {search: whether D at the Liberty's hold passes})."""
-    load = Grid.for_drive(cell.drive).loads[0]
+    load = search_load(cell.drive)
     least, kept = {}, {}
     for stored, every in constraints.flip_flop_groups(tuple(STATES.values()), slews).items():
         initial = stored_state(cell, stored, corner.vdd)

@@ -14,7 +14,7 @@ from adroit.cells import CELLS
 from adroit.characterise import (CharacteriseError, clockgate, clocking, combinational, constraints, corners,
                                  leakage, logic, power)
 from adroit.characterise.cell import describe
-from adroit.characterise.grid import CONSTRAINT_SLEWS, STATED_LOAD, STATED_SLEW, Grid
+from adroit.characterise.grid import CONSTRAINT_SLEWS, STATED_LOAD, STATED_SLEW, Grid, search_load
 from adroit.characterise import spice
 from adroit.characterise.spice import pdk_root
 from adroit.lef import pin_directions
@@ -147,7 +147,7 @@ def work(job, corner):
     cell, what, folder, single = job
     grid = grid_for(cell, single)
     # Constraints are searched at the least load of the full grid, which a kit cell's point lacks.
-    load = Grid.for_drive(cell.drive).loads[0]
+    load = search_load(cell.drive)
     if cell.clock_gate:
         return gate_work(cell, corner, what, grid, load, slews_for(single), folder)
     if cell.flip_flop:

@@ -49,6 +49,11 @@ class Grid:
         return STATED_SLEW, STATED_LOAD
 
 
+def search_load(drive):
+    """Load on the output of every setup, hold and pulse width search, the full grid's first."""
+    return Grid.for_drive(drive).loads[0]
+
+
 def ramp(slew):
     """A straight ramp's whole duration for a 20% to 80% slew."""
     return slew / (SLEW_HIGH - SLEW_LOW)
